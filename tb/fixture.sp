@@ -1,0 +1,26 @@
+* fixture: supply, references and loads of the core
+* supply with its wiring resistance
+VDD VDDSRC 0 {vdd}
+RVDD VDDSRC VDD 0.5
+VSS VSS 0 0
+
+* VCM from the mixer bias
+VVCM VCMSRC 0 {vcm}
+RVCM VCMSRC VCM 10
+
+* temperature-stable reference current into IBIAS, with pad capacitance
+IREF 0 IBIAS 10u
+CIBIAS IBIAS 0 2p
+
+* mixer inputs: 10 kohm // 20 pF to VCM
+RLOADP OUTP VCM 10k
+CLOADP OUTP VCM 20p
+RLOADN OUTN VCM 10k
+CLOADN OUTN VCM 20p
+
+* test pad with a tester probe
+RATEST ATEST 0 1meg
+CATEST ATEST 0 5p
+
+* logic input of CMPQ
+CCMPQ CMPQ 0 5f

@@ -1,0 +1,89 @@
+"""trim: residual Vd after trim at 27 C, 1.8 V, over supply and temperature"""
+
+import os
+import subprocess
+import sys
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, HERE)
+import measure  # noqa: E402
+
+# supply-major, then temperature, for the lower and then the upper code
+SUPPLIES = (1.6, 1.8, 1.95)
+TEMPERATURES = (-40, 27, 105)
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise measure.MeasureError(f"{name} is not set: run this bench through signoff")
+    return value
+
+
+def write_deck(folder):
+    parts = [
+        environment("SIGNOFF_HEADER"),
+        environment("SIGNOFF_NETLIST"),
+        os.path.join(ROOT, "tb", "fixture.sp"),
+        os.path.join(ROOT, "tb", "static.sp"),
+        os.path.join(ROOT, "cir", "core.sp"),
+        os.path.join(HERE, "trim.sp"),
+    ]
+    for part in parts:
+        if not os.path.isfile(part):
+            raise measure.MeasureError(f"{part} is missing")
+    path = os.path.join(folder, "trim_run.sp")
+    with open(path, "w") as deck:
+        deck.write("remnull trim: search at 27 C and residual sweep\n")
+        for part in parts:
+            deck.write(f".include {part}\n")
+        deck.write(".end\n")
+    return path
+
+
+def simulate(folder, deck):
+    print(f"trim: ngspice {deck}", flush=True)
+    log = os.path.join(folder, "trim_run.log")
+    with open(log, "w") as out:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    text = open(log).read()
+    if result.returncode != 0:
+        raise measure.MeasureError(f"ngspice exited with {result.returncode}; see {log}")
+    for line in text.splitlines():
+        if line.lstrip().lower().startswith("error"):
+            raise measure.MeasureError(f"ngspice: {line.strip()}; see {log}")
+
+
+def residual(folder):
+    sweep = measure.check_transfer(measure.read_table(os.path.join(folder, "trim_sweep.txt"), "vd"))
+    lower = int(round(measure.read_scalar(os.path.join(folder, "trim_pair.txt"), "lower")))
+    crossing = measure.zero_crossing(sweep)
+    if lower != int(np.floor(crossing)):
+        raise measure.MeasureError(f"the deck chose code {lower}, the crossing lies at {crossing:.3f}")
+    values = measure.read_table(os.path.join(folder, "trim_residual.txt"), "residual")
+    if values.size != 2 * len(SUPPLIES) * len(TEMPERATURES):
+        raise measure.MeasureError(f"expected 18 residuals, got {values.size}")
+    values = values.reshape(2, len(SUPPLIES), len(TEMPERATURES))
+    for pair, code in enumerate((lower, lower + 1)):
+        for s, supply in enumerate(SUPPLIES):
+            row = "  ".join(f"{t:4d} C {values[pair, s, k] * 1e3:+7.4f} mV" for k, t in enumerate(TEMPERATURES))
+            print(f"code {code:2d} at {supply:.2f} V: {row}")
+    return crossing, float(np.max(np.abs(values)))
+
+
+def main():
+    folder = environment("SIGNOFF_DIR")
+    simulate(folder, write_deck(folder))
+    crossing, worst = residual(folder)
+    print(f"trim: zero crossing at code {crossing:.3f} at 27 C, 1.8 V")
+    print(measure.figure("resid_mv", 1e3 * worst))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except measure.MeasureError as err:
+        sys.exit(f"trim: {err}")

@@ -1,0 +1,222 @@
+"""Tests of the bench post-processors on synthetic ngspice output."""
+
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+import measure
+from conftest import ROOT
+
+LSB = measure.LSB
+
+
+def listing(path, name, values):
+    rows = "\n".join(f"{i}\t{v:.9e}\t" for i, v in enumerate(values))
+    path.write_text(f"Index   {name}\n{'-' * 40}\n{rows}\n")
+
+
+def columns(path, names, data):
+    header = " " + " ".join(f"{n:15s}" for n in names)
+    rows = "\n".join(" " + " ".join(f"{x:.8e}" for x in row) for row in np.column_stack(data))
+    path.write_text(header + "\n" + rows + "\n")
+
+
+def run_post(script, folder, env_extra=None):
+    env = dict(os.environ, SIGNOFF_DIR=str(folder))
+    env.update(env_extra or {})
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "tb", script)], env=env,
+                            capture_output=True, text=True)
+    figures = {}
+    for line in result.stdout.splitlines():
+        if " = " in line:
+            name, value = line.split(" = ")
+            figures[name.strip()] = float(value)
+    return result.returncode, figures, result.stderr
+
+
+def transfer(offset_codes=0.0, gain=1.0):
+    return (np.arange(64) - 31.5 - offset_codes) * LSB * gain
+
+
+# dc
+
+def test_dc_post_figures(tmp_path):
+    vd = transfer(offset_codes=-3.2)
+    vd[32:] += 0.2 * LSB
+    listing(tmp_path / "vd.txt", "vd", vd)
+    code, figures, _ = run_post("dc_post.py", tmp_path)
+    assert code == 0
+    assert figures["offset_mv"] == pytest.approx(1e3 * (3.2 * LSB + 0.1 * LSB), rel=1e-6)
+    assert figures["dnl_lsb"] == pytest.approx(1.2 / (1 + 0.2 / 63) - 1, abs=1e-4)
+    assert figures["span_mv"] == pytest.approx(1e3 * 63.2 * LSB, rel=1e-6)
+
+
+def test_dc_post_garbled_fails(tmp_path):
+    (tmp_path / "vd.txt").write_text("Index   vd\n0\t1e-3\n1\tbad\n")
+    code, figures, _ = run_post("dc_post.py", tmp_path)
+    assert code != 0 and not figures
+
+
+def test_dc_post_missing_fails(tmp_path):
+    code, figures, _ = run_post("dc_post.py", tmp_path)
+    assert code != 0 and not figures
+
+
+# settle
+
+def settle_files(folder, tau_up, tau_down):
+    t = np.arange(0, 6e-6 + 1e-9, 2e-9)
+    high, low = 63 * LSB / 2, -63 * LSB / 2
+    vd = np.full_like(t, low)
+    up = (t >= 2e-6) & (t < 4e-6)
+    vd[up] = high - (high - low) * np.exp(-(t[up] - 2e-6) / tau_up)
+    down = t >= 4e-6
+    start = high - (high - low) * np.exp(-2e-6 / tau_up)
+    vd[down] = low + (start - low) * np.exp(-(t[down] - 4e-6) / tau_down)
+    columns(folder / "settle.txt", ["time", "vd"], [t, vd])
+    (folder / "timing.txt").write_text("tup = 2e-06 tdown = 4e-06 tend = 6e-06\n")
+
+
+@pytest.mark.parametrize("tau_up, tau_down", [(80e-9, 120e-9), (120e-9, 80e-9)])
+def test_settle_post_takes_slower_step(tmp_path, tau_up, tau_down):
+    settle_files(tmp_path, tau_up, tau_down)
+    code, figures, _ = run_post("settle_post.py", tmp_path)
+    assert code == 0
+    expected = 120e-9 * np.log(63 / 0.5) * 1e6
+    assert figures["t_us"] == pytest.approx(expected, rel=0.02)
+
+
+def test_settle_post_missing_timing_fails(tmp_path):
+    settle_files(tmp_path, 80e-9, 80e-9)
+    (tmp_path / "timing.txt").write_text("tup = 2e-06\n")
+    code, figures, _ = run_post("settle_post.py", tmp_path)
+    assert code != 0 and not figures
+
+
+# loop
+
+def loop_files(folder, side, second_pole):
+    freq = np.logspace(0, 9, 181)
+    s = 2j * np.pi * freq
+    amp = 1e4 / ((1 + s / (2 * np.pi * 100)) * (1 + s / (2 * np.pi * second_pole)))
+    out_impedance, load = 1e3, 1 / (s * 1e-12)
+    v_fb = 1 / (1 + amp + out_impedance / load)
+    v_out = v_fb - 1
+    ti = (1 + amp) * load / out_impedance
+    source = ti / (1 + ti)
+    names = ["frequency", f"v(out{side})", f"v(out{side})", f"v(fb{side})", f"v(fb{side})",
+             f"i(vinj{side})", f"i(vinj{side})"]
+    voltage = [freq, v_out.real, v_out.imag, v_fb.real, v_fb.imag, 0 * freq, 0 * freq]
+    current = [freq, 0 * freq, 0 * freq, 0 * freq, 0 * freq, source.real, source.imag]
+    columns(folder / f"loop_{side}_voltage.txt", names, voltage)
+    columns(folder / f"loop_{side}_current.txt", names, current)
+    return measure.loop_figures(freq, amp * load / (load + out_impedance))
+
+
+@pytest.mark.parametrize("pole_p, pole_n", [(2e6, 6e6), (6e6, 2e6)])
+def test_loop_post_takes_lower_buffer(tmp_path, pole_p, pole_n):
+    p = loop_files(tmp_path, "p", pole_p)
+    n = loop_files(tmp_path, "n", pole_n)
+    code, figures, err = run_post("loop_post.py", tmp_path)
+    assert code == 0, err
+    assert figures["pm_deg"] == pytest.approx(min(p[2], n[2]), abs=0.01)
+    assert figures["gain_db"] == pytest.approx(min(p[0], n[0]), abs=0.01)
+
+
+def test_loop_post_missing_run_fails(tmp_path):
+    loop_files(tmp_path, "p", 2e6)
+    code, figures, _ = run_post("loop_post.py", tmp_path)
+    assert code != 0 and not figures
+
+
+# top
+
+TSWEEP, DWELL, TTEST = 1e-6, 0.5e-6, 34.5e-6
+
+
+def top_files(folder, offset_codes, c1, c2, n, supply_ma=0.4, done=True):
+    t = np.arange(0, 50.5e-6 + 1e-9, 10e-9)
+    code = np.clip(np.floor((t - TSWEEP - 50e-9) / DWELL), 0, 63)
+    code[t > TSWEEP + 64 * DWELL + 50e-9] = 32
+    vd = (code - 31.5 - offset_codes) * LSB
+    t_done = TTEST + 15.3e-6
+    word = np.zeros_like(t)
+    word[(t >= t_done - 8e-6) & (t < t_done - 1e-6)] = c1
+    word[(t >= t_done - 1e-6) & (t < t_done)] = c2
+    word[t >= t_done] = n
+    bits = [1.8 * ((word.astype(int) >> k) & 1) for k in range(5, -1, -1)]
+    done_level = 1.8 * ((t >= t_done) & done)
+    names = ["time", "vd", "supply_current", "v(done)"] + [f"v(null{k})" for k in range(5, -1, -1)]
+    columns(folder / "top.txt", names, [t, vd, np.full_like(t, supply_ma * 1e-3), done_level] + bits)
+    (folder / "timing.txt").write_text(
+        f"dwell = {DWELL} tsweep = {TSWEEP} tquiet = 33.5e-6 ttest = {TTEST} tend = 50.5e-6 supply = 1.8\n")
+
+
+def test_top_post_figures(tmp_path):
+    top_files(tmp_path, offset_codes=-6.4, c1=24, c2=26, n=26)
+    code, figures, err = run_post("top_post.py", tmp_path)
+    assert code == 0, err
+    assert figures["code_err_lsb"] == pytest.approx(6.4, abs=1e-3)
+    assert figures["min_step_lsb"] == pytest.approx(1.0, abs=1e-3)
+    assert figures["power_mw"] == pytest.approx(0.72, rel=1e-3)
+    assert figures["null_err_codes"] == pytest.approx(26 - 25.1, abs=1e-3)
+    assert figures["headroom_codes"] == 24
+
+
+@pytest.mark.parametrize("c1, c2", [(3, 60), (60, 3), (61, 2), (2, 61)])
+def test_top_post_headroom_either_order(tmp_path, c1, c2):
+    top_files(tmp_path, offset_codes=0.0, c1=c1, c2=c2, n=32)
+    code, figures, err = run_post("top_post.py", tmp_path)
+    assert code == 0, err
+    assert figures["headroom_codes"] == min(c1, c2, 63 - c1, 63 - c2)
+    assert figures["null_err_codes"] == pytest.approx(0.5, abs=1e-3)
+
+
+def test_top_post_without_done_fails(tmp_path):
+    top_files(tmp_path, offset_codes=0.0, c1=31, c2=31, n=32, done=False)
+    code, figures, _ = run_post("top_post.py", tmp_path)
+    assert code != 0 and not figures
+
+
+# trim
+
+def trim_files(folder, offset_codes, lower, residuals):
+    listing(folder / "trim_sweep.txt", "vd", transfer(offset_codes))
+    (folder / "trim_pair.txt").write_text(f"lower = {lower:.6e}\n")
+    listing(folder / "trim_residual.txt", "residual", residuals)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_trim_residual_worst_of_both_codes(tmp_path, sign):
+    values = np.linspace(-0.2e-3, 0.3e-3, 18)
+    values[4 if sign > 0 else 13] = sign * 0.85e-3
+    trim_files(tmp_path, offset_codes=-6.4, lower=25, residuals=values)
+    import trim
+    crossing, worst = trim.residual(str(tmp_path))
+    assert crossing == pytest.approx(25.1)
+    assert worst == pytest.approx(0.85e-3)
+
+
+def test_trim_residual_wrong_pair_fails(tmp_path):
+    trim_files(tmp_path, offset_codes=-6.4, lower=26, residuals=np.zeros(18))
+    import trim
+    with pytest.raises(measure.MeasureError):
+        trim.residual(str(tmp_path))
+
+
+def test_trim_residual_short_sweep_fails(tmp_path):
+    trim_files(tmp_path, offset_codes=-6.4, lower=25, residuals=np.zeros(17))
+    import trim
+    with pytest.raises(measure.MeasureError):
+        trim.residual(str(tmp_path))
+
+
+def test_trim_outside_signoff_fails(tmp_path):
+    env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF")}
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "tb", "trim.py")], env=env,
+                            capture_output=True, text=True, cwd=tmp_path)
+    assert result.returncode != 0
+    assert "resid_mv" not in result.stdout
