@@ -4,9 +4,11 @@ VDD VDDSRC 0 {vdd}
 RVDD VDDSRC VDD 0.5
 VSS VSS 0 0
 
-* VCM from the mixer bias
-VVCM VCMSRC 0 {vcm}
-RVCM VCMSRC VCM 10
+* VCM from the mixer bias, stiff
+* The load currents return into VCM, which also centres the string. A VCM source resistance
+* would close a second loop, through the load and the string, around each buffer that a
+* single-buffer loop break cannot open; differentially the two load currents cancel.
+VVCM VCM 0 {vcm} ac 0
 
 * temperature-stable reference current into IBIAS, with pad capacitance
 IREF 0 IBIAS 10u

@@ -24,6 +24,7 @@ XCORE VDD VSS VCM IBIAS OUTP OUTN OUTP OUTN ATEST B0 B1 B2 B3 B4 B5 SWAP CMPCLK 
 
 .control
 set num_threads=1
+alter vvcm acmag=1
 noise v(outp, outn) vvcm lin 1 1meg 1meg
 setplot noise1
 let vn_nv = onoise_spectrum * 1e9

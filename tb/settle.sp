@@ -28,7 +28,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 echo "tup = $&tup tdown = $&tdown tend = $&tend" > timing.txt
-tran 2n $&tend
+tran 2n $&tend 0 50n
 linearize
 let vd = v(outp) - v(outn)
 wrdata settle.txt vd

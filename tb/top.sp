@@ -2,6 +2,9 @@ remnull top: whole circuit with the sequencer in d_cosim
 * Reset, all 64 codes at the pins (a binary count, dwell each), a quiet window for power,
 * then test mode until DONE. top_post.py prints code_err_lsb, min_step_lsb, power_mw,
 * null_err_codes and headroom_codes.
+* Device bypass is off and the step is held to 5 ns: with either left at its default, the
+* comparator's latch resolved 0.5 LSB inputs the wrong way round in simulation.
+.options bypass=0
 .include $ROOT/tb/fixture.sp
 .include $ROOT/cir/core.sp
 .param tclk=100n dwell=0.5u tsweep=1u tedge=1n
@@ -40,7 +43,7 @@ CCODE5 CODE5 0 1p
 * sequencer: seq.sv in Icarus, built by make rtl
 AIN [CLK RST_N TEST CMPQ CODE5 CODE4 CODE3 CODE2 CODE1 CODE0]
 + [DCLK DRST DTEST DCMPQ DCODE5 DCODE4 DCODE3 DCODE2 DCODE1 DCODE0] pins_in
-.model pins_in adc_bridge in_low=0.6 in_high=1.0
+.model pins_in adc_bridge in_low=0.9 in_high=0.9
 ASEQ [DCLK DRST DTEST DCMPQ DCODE5 DCODE4 DCODE3 DCODE2 DCODE1 DCODE0]
 + [DB5 DB4 DB3 DB2 DB1 DB0 DSWAP DCMPCLK DTEN DTS1 DTS0 DN5 DN4 DN3 DN2 DN1 DN0 DDONE] sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/seq_cosim.vvp"]
@@ -69,7 +72,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 echo "dwell = $&dwell tsweep = $&tsweep tquiet = $&tquiet ttest = $&ttest tend = $&tend supply = $&supply" > timing.txt
-tran 10n $&tend
+tran 10n $&tend 0 5n
 linearize
 let vd = v(outp) - v(outn)
 let supply_current = -i(vdd)

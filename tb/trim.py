@@ -58,16 +58,22 @@ def simulate(folder, deck):
 
 
 def residual(folder):
-    sweep = measure.check_transfer(measure.read_table(os.path.join(folder, "trim_sweep.txt"), "vd"))
-    lower = int(round(measure.read_scalar(os.path.join(folder, "trim_pair.txt"), "lower")))
-    crossing = measure.zero_crossing(sweep)
-    if lower != int(np.floor(crossing)):
-        raise measure.MeasureError(f"the deck chose code {lower}, the crossing lies at {crossing:.3f}")
+    """Zero crossing at 27 C, 1.8 V and the worst |Vd| of both codes around it."""
+    search = os.path.join(folder, "trim_search.txt")
+    lower = measure.read_scalar(search, "lower")
+    upper = measure.read_scalar(search, "upper")
+    vd_lower = measure.read_scalar(search, "vd_lower")
+    vd_upper = measure.read_scalar(search, "vd_upper")
+    if upper != lower + 1 or not vd_lower < 0 <= vd_upper:
+        raise measure.MeasureError(
+            f"the search ended at codes {lower:g} and {upper:g} with Vd {vd_lower:.3e} and {vd_upper:.3e} V, "
+            "which do not bracket the zero crossing")
+    crossing = lower + (-vd_lower) / (vd_upper - vd_lower)
     values = measure.read_table(os.path.join(folder, "trim_residual.txt"), "residual")
     if values.size != 2 * len(SUPPLIES) * len(TEMPERATURES):
         raise measure.MeasureError(f"expected 18 residuals, got {values.size}")
     values = values.reshape(2, len(SUPPLIES), len(TEMPERATURES))
-    for pair, code in enumerate((lower, lower + 1)):
+    for pair, code in enumerate((int(lower), int(upper))):
         for s, supply in enumerate(SUPPLIES):
             row = "  ".join(f"{t:4d} C {values[pair, s, k] * 1e3:+7.4f} mV" for k, t in enumerate(TEMPERATURES))
             print(f"code {code:2d} at {supply:.2f} V: {row}")

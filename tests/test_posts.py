@@ -43,19 +43,38 @@ def transfer(offset_codes=0.0, gain=1.0):
 
 # dc
 
+def dc_files(folder, vd_codes, dwell=1e-6, tsweep=1e-6):
+    t = np.arange(0, tsweep + 64 * dwell + 1e-9, 10e-9)
+    code = np.clip(np.floor((t - tsweep) / dwell), 0, 63).astype(int)
+    columns(folder / "dc.txt", ["time", "vd"], [t, np.asarray(vd_codes)[code]])
+    (folder / "timing.txt").write_text(f"dwell = {dwell} tsweep = {tsweep} tend = {tsweep + 64 * dwell}\n")
+
+
 def test_dc_post_figures(tmp_path):
     vd = transfer(offset_codes=-3.2)
     vd[32:] += 0.2 * LSB
-    listing(tmp_path / "vd.txt", "vd", vd)
-    code, figures, _ = run_post("dc_post.py", tmp_path)
-    assert code == 0
+    dc_files(tmp_path, vd)
+    code, figures, err = run_post("dc_post.py", tmp_path)
+    assert code == 0, err
     assert figures["offset_mv"] == pytest.approx(1e3 * (3.2 * LSB + 0.1 * LSB), rel=1e-6)
     assert figures["dnl_lsb"] == pytest.approx(1.2 / (1 + 0.2 / 63) - 1, abs=1e-4)
     assert figures["span_mv"] == pytest.approx(1e3 * 63.2 * LSB, rel=1e-6)
 
 
+def test_dc_post_reads_each_code_at_its_own_dwell(tmp_path):
+    # a transfer read one dwell late would show code 0 twice and a zero first step
+    vd = transfer()
+    dc_files(tmp_path, vd, dwell=0.5e-6)
+    code, figures, err = run_post("dc_post.py", tmp_path)
+    assert code == 0, err
+    assert figures["dnl_lsb"] < 1e-3
+    assert figures["span_mv"] == pytest.approx(1e3 * 63 * LSB, rel=1e-6)
+
+
 def test_dc_post_garbled_fails(tmp_path):
-    (tmp_path / "vd.txt").write_text("Index   vd\n0\t1e-3\n1\tbad\n")
+    dc_files(tmp_path, transfer())
+    text = (tmp_path / "dc.txt").read_text().replace("e-03", "e-0x", 1)
+    (tmp_path / "dc.txt").write_text(text)
     code, figures, _ = run_post("dc_post.py", tmp_path)
     assert code != 0 and not figures
 
@@ -183,9 +202,9 @@ def test_top_post_without_done_fails(tmp_path):
 
 # trim
 
-def trim_files(folder, offset_codes, lower, residuals):
-    listing(folder / "trim_sweep.txt", "vd", transfer(offset_codes))
-    (folder / "trim_pair.txt").write_text(f"lower = {lower:.6e}\n")
+def trim_files(folder, lower, upper, vd_lower, vd_upper, residuals):
+    (folder / "trim_search.txt").write_text(
+        f"lower = {lower:.6e}\nupper = {upper:.6e}\nvd_lower = {vd_lower:.6e}\nvd_upper = {vd_upper:.6e}\n")
     listing(folder / "trim_residual.txt", "residual", residuals)
 
 
@@ -193,22 +212,27 @@ def trim_files(folder, offset_codes, lower, residuals):
 def test_trim_residual_worst_of_both_codes(tmp_path, sign):
     values = np.linspace(-0.2e-3, 0.3e-3, 18)
     values[4 if sign > 0 else 13] = sign * 0.85e-3
-    trim_files(tmp_path, offset_codes=-6.4, lower=25, residuals=values)
+    trim_files(tmp_path, 25, 26, -0.1 * LSB, 0.9 * LSB, values)
     import trim
     crossing, worst = trim.residual(str(tmp_path))
     assert crossing == pytest.approx(25.1)
     assert worst == pytest.approx(0.85e-3)
 
 
-def test_trim_residual_wrong_pair_fails(tmp_path):
-    trim_files(tmp_path, offset_codes=-6.4, lower=26, residuals=np.zeros(18))
+@pytest.mark.parametrize("lower, upper, vd_lower, vd_upper", [
+    (25, 27, -0.1 * LSB, 1.9 * LSB),   # not adjacent
+    (25, 26, 0.1 * LSB, 0.9 * LSB),    # both above zero
+    (25, 26, -0.9 * LSB, -0.1 * LSB),  # both below zero
+])
+def test_trim_search_not_bracketing_fails(tmp_path, lower, upper, vd_lower, vd_upper):
+    trim_files(tmp_path, lower, upper, vd_lower, vd_upper, np.zeros(18))
     import trim
     with pytest.raises(measure.MeasureError):
         trim.residual(str(tmp_path))
 
 
 def test_trim_residual_short_sweep_fails(tmp_path):
-    trim_files(tmp_path, offset_codes=-6.4, lower=25, residuals=np.zeros(17))
+    trim_files(tmp_path, 25, 26, -0.1 * LSB, 0.9 * LSB, np.zeros(17))
     import trim
     with pytest.raises(measure.MeasureError):
         trim.residual(str(tmp_path))
