@@ -56,3 +56,97 @@ A four-finger tail carried 3 % more current
    A tail of four 25 um fingers carried about 3 % more than the single-finger 100 um bias
    reference, a narrow-width effect of the model. Fix: the tail stays single-finger like the
    reference.
+
+String and trees
+----------------
+
+Unit resistor sized from the wrong width correction
+   A unit sized from r = 48.2 l / (w + 0.056) came out 4 % off. Cause: the kit's
+   res_generic_po subtracts 0.056 um from the drawn width, r = 48.2 l / (w - 0.056). Fix:
+   units of 3 x 9.525 um sized from the kit's formula and checked in a one-resistor run.
+
+The 1 uA source and sink missed 1 uA
+   Scaling the bias unit by one tenth gave 1.09 uA for one pfet 10/1, 1.19 uA for five stacked
+   pfets, 0.79 uA for a narrow nfet 0.8/2 and 0.88 uA for ten stacked nfets 8/2. Cause: stacks
+   and narrow devices do not follow W/L against the single unit (weak-inversion stacks, short
+   channel and halo effects). Fix: W set by simulation, five pfets of 42/1 and ten nfets of
+   9.1/2, 1.005 and 0.998 uA at tt; the remaining +/-3 % over corners only scales the LSB.
+
+Test-mux pfet leakage into the buffer inputs
+   An off pfet at L 0.15 leaked 35 nA into its input at ff_hot with the pad at VDD, 0.7 mV
+   through the tree. Cause: drain-induced barrier lowering with 1.35 V across the device.
+   Fix: switch length 0.5 um, 0.4 pA; the nfet leaks 17 pA with the pad at 0.
+
+Comparator
+----------
+
+Noise 0.43 LSB with bare drains
+   The first cut (pair 400/0.5, switch tail 8/0.5, no drain capacitors) integrated for about
+   2 ns, about 0.2 pC. Fix: 2.45 pF of MIM on each drain and a wider pair.
+
+Swap switches as half of the noise
+   With 2 um gates each switch added 34 uV at ss_hot: the 0.6 V nfet's channel noise passes for
+   the whole evaluation. Fix: 40 um gates.
+
+Six-fold tail current spread
+   A plain clock-switch tail sized for ss_cold headroom passed 31 uA a side at ss_cold and
+   181 uA at ff_hot, shortening the integration at ff. Fix: a clocked tail mirrored from a
+   resistor-set reference.
+
+Well bias pushed up during evaluation
+   NW rose 0.37 to 0.41 V at ss_cold and decisions took 80 to 94 ns. Cause: displacement charge
+   from the tail step and the drain ramp into a well fed through 110 kohm. Fix: 3.2 pF of MIM
+   from the comparator's well to VDD.
+
+Latch too slow at ss, -40 C
+   Cross-coupled pfets at L 0.5 need more than the 1.3 V that the drains reach, so the latch
+   regenerated in weak inversion. Fix: L 0.25.
+
+Decision remembered the previous one
+   A 30 uV input after a -20 mV one decided wrongly at ff_hot: the SR latch and the detector
+   loaded the two latch outputs differently, depending on the held state. Fix: equal inverter
+   buffers between the StrongARM outputs and the latch.
+
+Offset sigma 0.69 mV
+   Cross-coupled pfets of 6/0.25 added 0.39 mV through an integration gain of about 17. Fix:
+   16/0.25, 0.56 mV.
+
+Junction current into the well after each decision
+   The plain StrongARM left the common source and the winning drain at VDD, 0.55 V above NW,
+   for the rest of CLK high: 61 uA average, 108 uA peak at ss_hot with a stiff well. Fix: a
+   self-timed reset that turns the tail off once the latch holds the decision (27 nA with a
+   stiff well, 4 nA from the bias cell's well bias).
+
+Decisions wrong in the whole circuit
+   In the top bench the null search returned c1 = 62, c2 = 12, then c1 = 4, c2 = 31, with
+   Vd's crossing at code 31.5. Cause: the comparator had been checked with a 100 ps maximum
+   step only. With the whole circuit's 5 ns step its self-timed reset and state latches flipped
+   by themselves about 12 ns into evaluation, so EVAL fell before the StrongARM regenerated and
+   Q kept its old value; the cell's own deck with a 5 ns step also gave 4 wrong decisions out
+   of 10, some at 20 mV. Fix: in progress, see signoff/pending.
+
+Benches
+-------
+
+Sequencer counted both clock edges
+   In the first whole-circuit run each slot lasted 0.5 us instead of 1 us. Cause: the
+   adc_bridge on the logic inputs had in_low 0.6 V and in_high 1.0 V, so every clock edge
+   passed through the unknown state, and Icarus takes 0 to x and x to 1 each as a rising edge.
+   Fix: one threshold, in_low = in_high = 0.9 V.
+
+Operating points of the trees need gmin stepping
+   Every .op of the core took about 3 s of gmin stepping, so 64 operating points cost
+   3.5 minutes a run. Cause: the nodes between off transmission gates have no DC path. Fix:
+   the dc bench steps the code in a transient with a 1 us dwell (1 minute a run); the trim
+   bench keeps .op (temperature must change) but finds the crossing by bisection.
+
+Whole-circuit transient held to the print step
+   ngspice limits the step to the print step when no maximum is given, so the 6 us settle run
+   took 55 s. Fix: an explicit maximum step; 10 s with the same result to 2 ns.
+
+VCM source resistance capped the measured loop gain
+   With 10 ohm in series with VCM the loop bench read 60 dB, where the buffer alone gives
+   108 dB. Cause: the load current returns into VCM, which also centres the string, so the
+   VCM resistance closes a second loop through the load and the string that the break at FB
+   does not open. It cancels for differential Vd. Fix: the bench's VCM source is stiff, as the
+   specification's bench provides it; the effect is listed in the design review.

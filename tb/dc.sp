@@ -1,12 +1,12 @@
 remnull dc: Vd at all 64 codes
 * The code bits count from 0 to 63, each code held for dwell; Vd is read at the end of each
-* dwell, once the steps and the trees' charge injection have settled to well under 0.01 LSB.
+* dwell, once the steps and the trees' charge injection have settled to under 0.005 LSB.
 * A transient is used because an operating point of the trees needs gmin stepping at every code.
 * dc_post.py prints dnl_lsb, offset_mv, span_mv and inl_lsb.
 .include $ROOT/tb/fixture.sp
 .include $ROOT/tb/static.sp
 .include $ROOT/cir/core.sp
-.param dwell=1u tsweep=1u tedge=1n tend={tsweep+64*dwell}
+.param dwell=0.5u tsweep=1u tedge=1n tend={tsweep+64*dwell}
 .csparam dwell={dwell} tsweep={tsweep} tend={tend}
 
 * code bits: a binary count through gate output resistance

@@ -7,13 +7,14 @@ remnull top: whole circuit with the sequencer in d_cosim
 .options bypass=0
 .include $ROOT/tb/fixture.sp
 .include $ROOT/cir/core.sp
-.param tclk=100n dwell=0.5u tsweep=1u tedge=1n
-.param tquiet={tsweep+64*dwell+0.5u} ttest={tquiet+1u} tend={ttest+16.5u}
+* Codes change on the clock's falling edges, half a period before the register takes them.
+.param tclk=100n dwell=0.2u tsweep=1u tedge=1n
+.param tquiet={tsweep+64*dwell} ttest={tquiet+0.8u} tend={ttest+15.7u}
 .csparam dwell={dwell} tsweep={tsweep} tquiet={tquiet} ttest={ttest} tend={tend} supply={vdd}
 
 * clock, reset, test and code pins: real edges through pad resistance and capacitance
 VCLK CLKSRC 0 pulse(0 {vdd} 50n {tedge} {tedge} {tclk/2-tedge} {tclk})
-RCLK CLKSRC CLK 50
+RCLK CLKSRC CLK 1k
 CCLK CLK 0 1p
 VRST RSTSRC 0 pwl(0 0 0.3u 0 {0.3u+tedge} {vdd})
 RRST RSTSRC RST_N 1k

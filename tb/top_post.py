@@ -12,7 +12,7 @@ NULL_BITS = ["v(null5)", "v(null4)", "v(null3)", "v(null2)", "v(null1)", "v(null
 SLOT = 1e-6
 PASS = 7 * SLOT
 GUARD = 10e-9
-QUIET = 1e-6
+QUIET = 0.5e-6
 
 
 def null_word(wave, at, threshold):
@@ -50,7 +50,7 @@ def main():
     crossing = measure.zero_crossing(vd)
 
     quiet_end = times["ttest"] - GUARD
-    current = measure.average(t, measure.column(wave, "supply_current"), quiet_end - QUIET / 2, quiet_end)
+    current = measure.average(t, measure.column(wave, "supply_current"), quiet_end - QUIET, quiet_end)
 
     t_done, c1, c2, n = search(wave, times)
     print(f"null search: c1 {c1}, c2 {c2}, N {n}, DONE at {t_done * 1e6:.2f} us, zero crossing {crossing:.3f}")
