@@ -18,11 +18,11 @@ are schematic runs of the project's benches through ``signoff sim`` unless a row
      - PMOS input pairs have no headroom at ss_cold: pfet_01v8 \|Vth\| is near 1.15 V, so a
        W/L 250 pair needs Vsg 0.96 V at 5 uA and leaves 0.04 V for the tail at 1.6 V.
      - high
-     - Pairs at W/L 1000 in weak inversion on a well forward-biased about 0.4 V by NW
-       (buffer 630/0.63, comparator 1000/0.35 on its own NWC); single uncascoded tails.
-     - ``bufop`` at ss_cold: tail Vsd 148 mV, pair 4.96 uA. ``cmpnoise`` prints the
-       comparator's tail Vsd and pair current (113 mV and 95 uA at ss_cold in the cell's own
-       deck); every row runs at ss_cold.
+     - Pairs at W/L 1000 to 2000 in weak inversion on a well forward-biased about 0.4 V
+       (buffer 630/0.63 on NW; the comparator's first preamplifier pair 1000/0.5 on its own
+       NWC); single uncascoded tails.
+     - ``bufop`` at ss_cold: tail Vsd 148 mV, pair 4.96 uA. ``cmpnoise`` at ss_cold: tail
+       Vsd 166 mV, pair 7.53 uA. Every row runs at ss_cold.
    * - R2
      - A NAND latch on low-resting StrongARM outputs loses the decision at every reset, and
        CMPQ sampled as the reset starts gives c1 = 0, c2 = 63, N = 32 on every die.
@@ -64,8 +64,8 @@ are schematic runs of the project's benches through ``signoff sim`` unless a row
      - The ideal search bounds \|N - c0\| by 1 only, so comparator noise of 0.1 LSB puts
        about 0.24 % of parts outside +/-1 code.
      - medium
-     - Comparator noise held under 0.1 LSB (0.04 to 0.085 LSB estimated); 0.8 us of settling
-       before every decision; the model's distribution of N - c0 (not built).
+     - Comparator noise held under 0.1 LSB (0.037 to 0.064 LSB estimated from .noise); 0.8 us
+       of settling before every decision; the model's distribution of N - c0 (not built).
      - ``top`` null_code and null_code_mismatch; ``cmpnoise``.
    * - R9
      - The whole-circuit bench could cost 10 CPU-minutes a run.
@@ -79,25 +79,28 @@ are schematic runs of the project's benches through ``signoff sim`` unless a row
        ss_hot with a stiff well), disturbing the buffers' shared well bias.
      - medium
      - The comparator has its own well bias (NWC, its own res_high_po and sink in the bias
-       cell), and turns its tail off once the latch holds the decision: 27 nA with a stiff
-       well, 4 nA from NWC at ss_hot.
-     - The comparator's own decision decks at ss_hot and ff_hot (cell design runs, not a
-       project bench yet); listed in signoff/pending.
+       cell). The StrongARM pair's well is on VDD, so nothing is forward-biased when its
+       common source rises to VDD; NWC feeds only the static preamplifier's first pair.
+     - ``cmpcheck`` well_na at every corner, row cmp_well_current (at most 100 nA); 25 nA at
+       ss_hot, under 1 nA elsewhere.
    * - C2
      - The saturation budget uses the nominal LSB. At ff_cold the LSB is 0.257 mV (measured,
        string and trees), so full scale is +/-8.1 mV; a driver offset of -5 mV and a
        comparator offset of 4 mV saturate pass 2 and give N 1.4 codes off.
      - medium
-     - Comparator offset budget set from the ff_cold span: driver plus comparator 3-sigma
-       offsets under 30 measured LSBs (7.5 mV). Estimates: driver 3 sigma 2.2 mV (0.52 mV
-       per buffer), comparator 3 sigma 1.7 to 2.1 mV (0.56 mV at tt, 0.69 mV at ff_hot).
-     - Not yet covered by a run at ff_cold under mismatch; listed in signoff/pending.
+     - Comparator offset budget set from the ff_cold span: 30 LSB (7.5 mV) less the driver's
+       5 mV leaves the comparator 2.5 mV at 3 sigma. The preamplifier's first pair (500 um2)
+       gives 0.47 mV sigma over 30 seeds at every corner (cell design runs).
+     - ``cmpoffset`` at ff_cold, 10 mismatch samples, row cmp_offset_ff_cold.
    * - C3
      - The comparator decided correctly only with a 100 ps simulation step; in the whole
-       circuit its internal latches flipped by themselves and the null search failed.
+       circuit's 5 ns step its regeneration reversed and its internal latches flipped, and the
+       null search returned N 12.6 codes off.
      - high
-     - Comparator reworked for decisions that hold with the whole circuit's 5 ns step.
-     - ``top`` null_code.
+     - A static five-stage preamplifier (82.6 dB at ss_cold, 42 uA at tt) between the swap
+       switch and the StrongARM, so the latch starts fully steered; the self-timed reset is
+       removed.
+     - ``cmpcheck`` wrong_decisions at every corner, row cmp_decisions; ``top`` null_code.
    * - C4
      - A VCM source resistance Rv closes a second loop around each buffer through its load
        and the string; a single-buffer loop break reads at most 10 kohm / Rv (60 dB at 10 ohm).

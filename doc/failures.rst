@@ -120,10 +120,37 @@ Junction current into the well after each decision
 Decisions wrong in the whole circuit
    In the top bench the null search returned c1 = 62, c2 = 12, then c1 = 4, c2 = 31, with
    Vd's crossing at code 31.5. Cause: the comparator had been checked with a 100 ps maximum
-   step only. With the whole circuit's 5 ns step its self-timed reset and state latches flipped
-   by themselves about 12 ns into evaluation, so EVAL fell before the StrongARM regenerated and
-   Q kept its old value; the cell's own deck with a 5 ns step also gave 4 wrong decisions out
-   of 10, some at 20 mV. Fix: in progress, see signoff/pending.
+   step only. With the whole circuit's 5 ns step an implicit step across the StrongARM's
+   regeneration, much faster than 5 ns, reversed or damped the growing difference; its
+   self-timed reset and state latches also flipped by themselves about 12 ns into evaluation.
+   The cell's own 10-decision deck with a 5 ns step got 4 decisions wrong, some at 20 mV.
+   Fix: a static five-stage preamplifier behind the swap switch (82.6 dB at ss_cold), so the
+   StrongARM starts fully steered; the self-timed reset is gone. Checked by the cmpcheck bench
+   at every corner and by the top bench.
+
+Four preamplifier stages gave too little gain
+   Four stages gave 63.6 dB at ss_cold, so 30 uV reached the StrongARM as 45 mV. Cause: at
+   -40 C the pfets reach only about 20 gm/I (slope factor near 2.5). Fix: five stages and
+   wider pairs, 82.6 dB.
+
+A band-limiting capacitor slowed the overload recovery
+   180 fF at the second stage set a 1.3 MHz bandwidth; recovery from a 20 mV overload would
+   have taken about 640 ns of the 790 ns between an input change and CLK. Fix: removed; the
+   stages' own poles give 2.1 to 2.7 MHz and noise of at most 0.064 LSB.
+
+Well current 52 nA at ss_hot
+   With a 560/0.56 first pair the source sat 0.24 V forward of NW at 105 C. Fix: a 1000/0.5
+   pair with a lower Vsg, 24 nA.
+
+SR latch metastable after the operating point
+   At tt the latch drew 58 uA at the operating point and Q sat at 0.55 V until the first
+   decision. Fix: latch devices at L 1 (3 uA), which fall to a state within 0.6 us; the first
+   decision sets it.
+
+Small decisions wrong with device bypass on
+   With ngspice's BSIM4 bypass on, 1 to 10 uV decisions were wrong at four corners: bypass
+   skips a device whose gate moved by less than about 50 uV in weak inversion. Fix: the top
+   and cmpcheck benches run with bypass off.
 
 Benches
 -------
