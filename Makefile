@@ -6,7 +6,7 @@ CONFIG := signoff/remnull.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 B ?= top
 C ?= tt
-SIMLOG := build/signoff/remnull.sim.top/spec/top/tt/run.log
+SIMLOG := build/signoff/remnull.sim.top/spec/top/tt/post.log
 
 .PHONY: all rtl sim bench test pytest signoff pending clean
 

@@ -33,4 +33,12 @@ XMN4 N4 NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.
 XRWC VDD NWC VSS sky130_fd_pr__res_high_po w=0.35 l=118
 XMN5C NWC NC N5 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN5 N5 NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* estimated wire loads: bias lines to both buffers, the string and the comparator
+CWPB PB VSS 60f
+CWPC PC VSS 60f
+CWNB NB VSS 40f
+CWNC NC VSS 40f
+CWNW NW VSS 40f
+CWNWC NWC VSS 20f
 .ends bias

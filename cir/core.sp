@@ -32,5 +32,4 @@ CWOUTP OUTP VSS 50f
 CWOUTN OUTN VSS 50f
 CWVP VP VSS 20f
 CWVN VN VSS 20f
-CWNW NW VSS 50f
 .ends core

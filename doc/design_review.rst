@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings against the plan and against the first-cut circuits. Each names the failing case, its
+Findings against the architecture and against the first-cut circuits. Each names the failing case, its
 severity, the fix or the reason for none, and the bench or run that covers it. Runs named here
 are schematic runs of the project's benches through ``signoff sim`` unless a row says otherwise.
 

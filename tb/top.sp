@@ -2,8 +2,9 @@ remnull top: whole circuit with the sequencer in d_cosim
 * Reset, all 64 codes at the pins (a binary count, dwell each), a quiet window for power,
 * then test mode until DONE. top_post.py prints code_err_lsb, min_step_lsb, power_mw,
 * null_err_codes and headroom_codes.
-* Device bypass is off and the step is held to 5 ns: with either left at its default, the
-* comparator's latch resolved 0.5 LSB inputs the wrong way round in simulation.
+* Device bypass is off, since with it ngspice skips a weak-inversion pair whose gate moved by
+* less than about 50 uV and comparator inputs under 10 uV resolve wrongly. The step is held to
+* 5 ns, the step at which the comparator's decisions are checked (cmpcheck).
 .options bypass=0
 .include $ROOT/tb/fixture.sp
 .include $ROOT/cir/core.sp

@@ -53,7 +53,7 @@ RESULTS_TABLE
 ## Set-up
 
 The project needs ngspice 45 with d_cosim and Icarus Verilog 13 (both built with the shared
-libraries that d_cosim loads), the sky130A kit under `$PDK_ROOT`, Python 3 with NumPy, SciPy and
+libraries that d_cosim loads), the sky130A kit under `$PDK_ROOT`, Python 3 with NumPy and
 pytest, and `signoff`, the project's sign-off command. Only a run whose last line reads
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in
 signoff/pending.
