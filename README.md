@@ -48,7 +48,35 @@ zero reference.
 
 ## Results
 
-RESULTS_TABLE
+Figures from the sign-off run `signoff run signoff/remnull.toml` made by `.ci/run` on commit
+7066009 (spec/table.md of that run). Every figure comes from the schematic netlists with
+estimated wire loads: no block is drawn and extracted yet, and no figure comes from the model.
+
+| row | limit | worst | where |
+|---|---|---|---|
+| offset_untrimmed, mean -/+ 3 sigma of Vd at mid-scale | -5 to 5 mV | 2.71 mV | ss_cold, 30 samples |
+| dnl, worst \|DNL\| | 0.5 LSB | 0.045 LSB | ss_cold sample 9 |
+| loop_gain, lower buffer | 66 dB min | 101.3 dB | ff_hot |
+| phase_margin, lower buffer | 55 deg min | 75.2 deg | ff_hot |
+| settling, full-scale code step to 0.5 LSB | 0.8 us | 0.375 us | ss_hot |
+| null_code, N less Vd's zero crossing | +/-1 code | 0.46 code | ff_cold |
+| null_code_mismatch | +/-1 code | 0.66 code | tt sample 2 |
+| search_headroom | 1 code min | 31 codes | tt |
+| search_headroom_mismatch | 1 code min | 25 codes | tt sample 10 |
+| trim_residual, worst \|Vd\| after trim | 1 mV | 0.45 mV | tt sample 10 |
+| power, test mode off | 1.2 mW | 0.727 mW | tt |
+| main_typical, worst \|Vd - ideal\| over 64 codes | 1 LSB | 0.112 LSB | tt |
+| main_monotonic, least step | 0.5 LSB min | 0.84 LSB | ss_hot |
+| noise at 1 MHz (stretch) | 40 nV/rtHz | 30.1 nV/rtHz | tt |
+| comparator noise (stretch, .noise estimate) | none | 0.065 LSB | five corners |
+| cmp_decisions, wrong out of 13 | 0 | 0 | every corner |
+| cmp_well_current | 100 nA | 25 nA | ss_hot |
+| cmp_offset_ff_cold, mean -/+ 3 sigma | -2.5 to 2.5 mV | 0.67 mV | ff_cold, 10 samples |
+
+Not measured yet, and listed in signoff/pending: model_match and the feedthrough stretch row
+(the model), logic_bench and logic_reset (the logic's own bench), flow_violations, flow_setup
+and flow_hold (the OpenROAD flow). The run ended SIGNOFF OPEN. `.ci/run` took 24 minutes of
+wall time on 8 cores; one run of the top bench costs 4.5 CPU-minutes at tt.
 
 ## Set-up
 
