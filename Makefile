@@ -6,6 +6,7 @@ CONFIG := signoff/remnull.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 B ?= top
 C ?= tt
+S ?= 0
 SIMLOG := build/signoff/remnull.sim.top/spec/top/tt/post.log
 
 .PHONY: all rtl sim bench test pytest signoff pending clean
@@ -21,12 +22,12 @@ build/rtl/seq_cosim.vvp: rtl/seq.sv rtl/seq_cosim.sv
 
 # whole circuit at typical: Vd at every code and the null code
 sim: rtl
-	$(SIGNOFF) sim $(CONFIG) top --corner tt
+	$(SIGNOFF) sim $(CONFIG) top --corner tt --samples 0
 	@grep -E '^(code|null search)' $(SIMLOG)
 
-# one bench at one corner: make bench B=dc C=ss_cold
+# one bench at one corner: make bench B=dc C=ss_cold (S=10 for mismatch samples)
 bench: rtl
-	$(SIGNOFF) sim $(CONFIG) $(B) --corner $(C)
+	$(SIGNOFF) sim $(CONFIG) $(B) --corner $(C) --samples $(S)
 
 # what CI runs
 test: pytest signoff pending

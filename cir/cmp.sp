@@ -6,6 +6,7 @@ XSWAPINVP SWAPB SWAP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 XSWAPINVN SWAPB SWAP VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * swap switch
+* 40 um gates: the nfet passes 0.6 V, and at 2 um its channel noise was half the comparator's.
 XPASSA1N INA SWAPB GATE1 VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=5.8 as=8.7 pd=41.16 ps=61.74 nf=4
 XPASSA1P INA SWAP GATE1 VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=5.8 as=8.7 pd=41.16 ps=61.74 nf=4
 XPASSB2N INB SWAPB GATE2 VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=5.8 as=8.7 pd=41.16 ps=61.74 nf=4
@@ -37,6 +38,8 @@ XLOAD1A STAGE1A VSS VSS sky130_fd_pr__res_high_po w=2 l=315
 XLOAD1B STAGE1B VSS VSS sky130_fd_pr__res_high_po w=2 l=315
 
 * second stage, 2 units
+* Pairs at W/L 160 keep gm/I high; loads of about 205 kohm set a gain near 12 with the output at
+* the next pair's headroom. Offsets from here on reach the input divided by the first stage's gain.
 XTAIL2 TAIL2 REF VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XPAIR2A STAGE2A STAGE1A TAIL2 VDD sky130_fd_pr__pfet_01v8 w=80 l=0.5 ad=11.6 as=17.4 pd=81.16 ps=121.74 nf=4
 XPAIR2B STAGE2B STAGE1B TAIL2 VDD sky130_fd_pr__pfet_01v8 w=80 l=0.5 ad=11.6 as=17.4 pd=81.16 ps=121.74 nf=4
@@ -44,6 +47,7 @@ XLOAD2A STAGE2A VSS VSS sky130_fd_pr__res_high_po w=0.5 l=316
 XLOAD2B STAGE2B VSS VSS sky130_fd_pr__res_high_po w=0.5 l=316
 
 * third stage, 1 unit
+* Loads of about 410 kohm; five stages because four gave only 63.6 dB at ss -40 C.
 XTAIL3 TAIL3 REF VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XPAIR3A STAGE3A STAGE2A TAIL3 VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XPAIR3B STAGE3B STAGE2B TAIL3 VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -69,6 +73,7 @@ XCLKINVP CLKB CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 XCLKINVN CLKB CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * StrongARM tail, 2 units while CLK is high
+* Current-limited to about 5 uA at tt, as the preamplifier has already made the decision large.
 XSATAIL SASOURCE REF VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XSASWITCH SATAIL CLKB SASOURCE VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -80,18 +85,22 @@ XSAPAIR1 DRAIN1 STAGE5B SATAIL VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=
 XSAPAIR2 DRAIN2 STAGE5A SATAIL VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * cross-coupled latch
+* Small devices: the preamplifier steers the inputs by hundreds of mV, so the latch needs no
+* matching of its own.
 XLATCHP1 OUT1 OUT2 DRAIN1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLATCHP2 OUT2 OUT1 DRAIN2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLATCHN1 OUT1 OUT2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLATCHN2 OUT2 OUT1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* reset switches
+* reset switches, minimum size: they only discharge a few tens of fF within the 900 ns of reset
 XRESETD1 DRAIN1 CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XRESETD2 DRAIN2 CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XRESETO1 OUT1 CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XRESETO2 OUT2 CLKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * output buffers
+* Equal inverters isolate the latch outputs from the SR latch, whose held state loaded them
+* unequally and biased small decisions.
 XBUF1AP OUT1B OUT1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XBUF1AN OUT1B OUT1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XBUF2AP OUT2B OUT2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

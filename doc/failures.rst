@@ -164,7 +164,7 @@ Sequencer counted both clock edges
 Operating points of the trees need gmin stepping
    Every .op of the core took about 3 s of gmin stepping, so 64 operating points cost
    3.5 minutes a run. Cause: the nodes between off transmission gates have no DC path. Fix:
-   the dc bench steps the code in a transient with a 1 us dwell (1 minute a run); the trim
+   the dc bench steps the code in a transient with a 0.5 us dwell (about 35 s a run); the trim
    bench keeps .op (temperature must change) but finds the crossing by bisection.
 
 Whole-circuit transient held to the print step
