@@ -22,7 +22,11 @@ def buffer_loop(folder, side):
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    results = {side: buffer_loop(folder, side) for side in ("p", "n")}
+    sides = sys.argv[1:] or ["p", "n"]
+    for side in sides:
+        if side not in ("p", "n"):
+            raise measure.MeasureError(f"unknown buffer side '{side}'")
+    results = {side: buffer_loop(folder, side) for side in sides}
     for side, (gain, unity, margin) in results.items():
         print(f"loop {side}: {gain:.2f} dB, unity gain at {unity / 1e6:.3f} MHz, {margin:.2f} deg")
     print(measure.figure("gain_db", min(r[0] for r in results.values())))
