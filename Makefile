@@ -9,7 +9,7 @@ C ?= tt
 S ?= 0
 SIMLOG := build/signoff/remnull.sim.top/spec/top/tt/post.log
 
-.PHONY: all rtl sim bench test pytest signoff pending clean
+.PHONY: all rtl layout sim bench test pytest signoff pending crossed clean
 
 all: rtl
 
@@ -19,6 +19,10 @@ rtl: build/rtl/seq_cosim.vvp
 build/rtl/seq_cosim.vvp: rtl/seq.sv rtl/seq_cosim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
+
+# buf and bias drawn from layers: build/gds/buf.gds, build/gds/bias.gds
+layout:
+	$(PYTHON) layout/draw.py
 
 # whole circuit at typical: Vd at every code and the null code
 sim: rtl
@@ -35,7 +39,7 @@ test: pytest signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit $$?; \
@@ -44,6 +48,24 @@ signoff: rtl
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+# each block's shortest bench at the crossed corners, outside CI (doc/crossed.rst); J runs at once
+CROSSED := signoff/crossed/crossed.toml
+CROSSINGS := ss_low_cold,ss_low_hot,ff_high_cold,ff_high_hot,sf_cold,sf_hot,fs_cold,fs_hot
+CROSSED_OUT := build/signoff/crossed
+J ?= 2
+
+crossed:
+	@echo "crossed: slow cold as locked, fast hot at 1.6 V"
+	$(SIGNOFF) sim signoff/bias.toml biascopy --schematic --corner ss_cold,ff_hot --at vdd=1.6 \
+	  -j $(J) --out $(CROSSED_OUT)/bias
+	$(SIGNOFF) sim signoff/buf.toml bufloop --schematic --corner ss_cold,ff_hot --at vdd=1.6 \
+	  -j $(J) --out $(CROSSED_OUT)/buf
+	$(SIGNOFF) sim $(CONFIG) cmpcheck cmpoffset dc settle --schematic --corner ss_cold,ff_hot \
+	  --at vdd=1.6 --samples 0 -j $(J) --out $(CROSSED_OUT)/locked
+	@echo "crossed: process against resistors and capacitors, sf and fs, at 1.6 and 1.95 V"
+	$(SIGNOFF) sim $(CROSSED) biascopy bufloop cmpcheck cmpoffset dc settle --schematic \
+	  --corner $(CROSSINGS) --at vdd=1.6,1.95 --samples 0 -j $(J) --out $(CROSSED_OUT)/crossed
 
 clean:
 	rm -rf build spec
