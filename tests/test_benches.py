@@ -9,9 +9,10 @@ import pytest
 from conftest import HERE, ROOT
 
 STUB = os.path.join(HERE, "cases", "stub_cmp.sp")
+STUB_BUF = os.path.join(HERE, "cases", "stub_buf.sp")
 
 
-def run_deck(tmp_path, bench, stub_params):
+def run_deck(tmp_path, bench, stub_params, stubs=(STUB,)):
     lines = open(os.path.join(ROOT, "tb", bench)).read().splitlines()
     body = []
     for line in lines[1:]:
@@ -19,23 +20,26 @@ def run_deck(tmp_path, bench, stub_params):
             line = f"{line} {stub_params}"
         body.append(line)
     deck = tmp_path / "deck.sp"
-    deck.write_text("\n".join([lines[0], ".param vdd=1.8 vcm=0.6", f".include {STUB}"] + body) + "\n")
+    includes = [f".include {stub}" for stub in stubs]
+    deck.write_text("\n".join([lines[0], ".param vdd=1.8 vcm=0.6"] + includes + body) + "\n")
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout[-2000:]
     figures = dict(re.findall(r"^(\w+)\s*=\s*(\S+)$", result.stdout, re.MULTILINE))
     return {name: float(value) for name, value in figures.items()}
 
 
+# cmpcheck drives the comparator through two buffers: the test replaces both with ideal
+# followers (stub_buf.sp), so that the stub comparator sees the bench's inputs exactly.
 @pytest.mark.parametrize("params, wrong, well", [
     ("", 0, 0.0),
-    # 50 uV of offset flips the 30 uV slots that it opposes: five of them one way, two the other
-    ("offset=50u well=40n", 5, 40.0),
-    ("offset=-50u well=-25n", 2, 25.0),
-    # an inverted comparator gets every slot wrong
-    ("polarity=-1", 13, 0.0),
+    # 50 uV of offset flips the 30 uV and 39 uV slots that it opposes: six one way, three the other
+    ("offset=50u well=40n", 6, 40.0),
+    ("offset=-50u well=-25n", 3, 25.0),
+    # an inverted comparator gets all 17 slots wrong
+    ("polarity=-1", 17, 0.0),
 ])
 def test_cmpcheck_counts_wrong_decisions(tmp_path, params, wrong, well):
-    figures = run_deck(tmp_path, "cmpcheck.sp", params)
+    figures = run_deck(tmp_path, "cmpcheck.sp", params, stubs=(STUB, STUB_BUF))
     assert figures["wrong_decisions"] == wrong
     assert figures["well_na"] == pytest.approx(well, abs=0.01)
 
