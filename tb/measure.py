@@ -167,6 +167,37 @@ def zero_crossing(vd):
     return float(k + (-vd[k]) / (vd[k + 1] - vd[k]))
 
 
+def trial_crossing(codes, values):
+    """Code at which Vd crosses zero, interpolated between the tried codes nearest to zero on
+    either side. A code tried twice counts with the mean of its readings."""
+    codes = np.asarray(codes, dtype=int)
+    values = np.asarray(values, dtype=float)
+    if codes.size == 0 or codes.shape != values.shape:
+        raise MeasureError("no tried codes, or codes and values of different lengths")
+    tried = sorted(set(codes.tolist()))
+    means = {code: float(np.mean(values[codes == code])) for code in tried}
+    below = [code for code in tried if means[code] < 0]
+    above = [code for code in tried if means[code] >= 0]
+    if not below or not above:
+        raise MeasureError("the tried codes do not bracket Vd's zero crossing")
+    lower, upper = max(below), min(above)
+    if lower > upper:
+        raise MeasureError("Vd is not monotonic over the tried codes")
+    return float(lower + (upper - lower) * (-means[lower]) / (means[upper] - means[lower]))
+
+
+def rising_edges(t, v, threshold, after=None):
+    """Times at which v rises through threshold, linearly interpolated, optionally after a time."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    above = v > threshold
+    k = np.nonzero(~above[:-1] & above[1:])[0]
+    edges = t[k] + (threshold - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
+    if after is not None:
+        edges = edges[edges > after]
+    return edges
+
+
 def sample(t, v, at):
     """Values of v at the times 'at', linearly interpolated; every time must lie inside t."""
     t = np.asarray(t, dtype=float)

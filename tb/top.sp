@@ -1,26 +1,39 @@
 remnull top: whole circuit with the sequencer in d_cosim
-* Reset, all 64 codes at the pins (a binary count, dwell each), a quiet window for power,
-* then test mode until DONE. top_post.py prints code_err_lsb, min_step_lsb, power_mw,
-* null_err_codes and headroom_codes.
+* Reset, test mode until DONE, then all 64 codes at the pins (a binary count, one code a
+* dwell) and a quiet window for power with test mode off. top_post.py prints code_err_lsb,
+* min_step_lsb, power_mw, null_err_codes, headroom_codes and settle_lsb.
+* A mismatch sample (the kit's MC_MM_SWITCH = 1) is judged on the null search alone, so its run
+* ends once DONE has been read; the post script then takes Vd's zero crossing from the codes that
+* the two searches tried, each read just before its decision.
 * Device bypass is off, since with it ngspice skips a weak-inversion pair whose gate moved by
 * less than about 50 uV and comparator inputs under 10 uV resolve wrongly. The step is held to
-* 5 ns, the step at which the comparator's decisions are checked (cmpcheck).
-.options bypass=0
+* 5 ns, the step at which the comparator's decisions are checked (cmpcheck). KLU solves the
+* matrix about twice as fast as the default solver, with the same result.
+.options bypass=0 klu
 .include $ROOT/tb/fixture.sp
 .include $ROOT/cir/core.sp
-* Codes change on the clock's falling edges, half a period before the register takes them.
-.param tclk=100n dwell=0.2u tsweep=1u tedge=1n
-.param tquiet={tsweep+64*dwell} ttest={tquiet+0.8u} tend={ttest+15.7u}
-.csparam dwell={dwell} tsweep={tsweep} tquiet={tquiet} ttest={ttest} tend={tend} supply={vdd}
 
-* clock, reset, test and code pins: real edges through pad resistance and capacitance
-VCLK CLKSRC 0 pulse(0 {vdd} 50n {tedge} {tedge} {tclk/2-tedge} {tclk})
-RCLK CLKSRC CLK 1k
-CCLK CLK 0 1p
-VRST RSTSRC 0 pwl(0 0 0.3u 0 {0.3u+tedge} {vdd})
+* Codes change on the clock's falling edges, half a period before the register takes them.
+* Each code is read 0.34 us after B changes, once its step has settled to well under 0.02 LSB.
+.param dwell=0.4u tedge=1n treset=0.3u ttest=1u
+.param tdrop={ttest+16.4u} tsweep={tdrop+1u} tquiet={tsweep+64*dwell}
+.param tend={MC_MM_SWITCH > 0.5 ? tdrop : tquiet+0.6u}
+.csparam dwell={dwell} tsweep={tsweep} tquiet={tquiet} ttest={ttest} tdrop={tdrop} tend={tend}
+.csparam supply={vdd} sweep={MC_MM_SWITCH > 0.5 ? 0 : 1}
+
+* clock as logic
+* CLK reaches only the sequencer, so it is given as a logic clock: 600 analog clock edges
+* would cost more time points than the rest of the run. 10 MHz, first rising edge at 50 ns.
+VCLKRATE CLKRATE 0 0
+ACLK CLKRATE DCLK clock
+.model clock d_osc cntl_array=[-1 1] freq_array=[10e6 10e6] duty_cycle=0.5 init_phase=0
++ rise_delay=10p fall_delay=10p
+
+* reset, test and code pins: real edges through the driver's resistance and the wiring
+VRST RSTSRC 0 pwl(0 0 {treset} 0 {treset+tedge} {vdd})
 RRST RSTSRC RST_N 1k
 CRST RST_N 0 1p
-VTEST TESTSRC 0 pwl(0 0 {ttest} 0 {ttest+tedge} {vdd})
+VTEST TESTSRC 0 pwl(0 0 {ttest} 0 {ttest+tedge} {vdd} {tdrop} {vdd} {tdrop+tedge} 0)
 RTEST TESTSRC TEST 1k
 CTEST TEST 0 1p
 VCODE0 CODE0SRC 0 pulse(0 {vdd} {tsweep+dwell} {tedge} {tedge} {dwell-tedge} {2*dwell} 32)
@@ -43,8 +56,8 @@ RCODE5 CODE5SRC CODE5 1k
 CCODE5 CODE5 0 1p
 
 * sequencer: seq.sv in Icarus, built by make rtl
-AIN [CLK RST_N TEST CMPQ CODE5 CODE4 CODE3 CODE2 CODE1 CODE0]
-+ [DCLK DRST DTEST DCMPQ DCODE5 DCODE4 DCODE3 DCODE2 DCODE1 DCODE0] pins_in
+AIN [RST_N TEST CMPQ CODE5 CODE4 CODE3 CODE2 CODE1 CODE0]
++ [DRST DTEST DCMPQ DCODE5 DCODE4 DCODE3 DCODE2 DCODE1 DCODE0] pins_in
 .model pins_in adc_bridge in_low=0.9 in_high=0.9
 ASEQ [DCLK DRST DTEST DCMPQ DCODE5 DCODE4 DCODE3 DCODE2 DCODE1 DCODE0]
 + [DB5 DB4 DB3 DB2 DB1 DB0 DSWAP DCMPCLK DTEN DTS1 DTS0 DN5 DN4 DN3 DN2 DN1 DN0 DDONE] sequencer
@@ -73,11 +86,11 @@ XCORE VDD VSS VCM IBIAS OUTP OUTN OUTP OUTN ATEST B0 B1 B2 B3 B4 B5 SWAP CMPCLK 
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-echo "dwell = $&dwell tsweep = $&tsweep tquiet = $&tquiet ttest = $&ttest tend = $&tend supply = $&supply" > timing.txt
+echo "dwell = $&dwell tsweep = $&tsweep tquiet = $&tquiet ttest = $&ttest tdrop = $&tdrop tend = $&tend supply = $&supply sweep = $&sweep" > timing.txt
 tran 10n $&tend 0 5n
 linearize
 let vd = v(outp) - v(outn)
 let supply_current = -i(vdd)
-wrdata top.txt vd supply_current v(done) v(null5) v(null4) v(null3) v(null2) v(null1) v(null0)
+wrdata top.txt vd supply_current v(done) v(null5) v(null4) v(null3) v(null2) v(null1) v(null0) v(cmpclk) v(b5) v(b4) v(b3) v(b2) v(b1) v(b0)
 .endc
 .end

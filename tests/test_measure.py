@@ -281,3 +281,42 @@ def test_double_injection_on_a_known_circuit(tmp_path):
     assert found[0] == pytest.approx(expected[0], abs=0.05)
     assert found[1] == pytest.approx(expected[1], rel=0.01)
     assert found[2] == pytest.approx(expected[2], abs=0.3)
+
+
+def test_trial_crossing_between_nearest_tried_codes():
+    codes = [32, 16, 24, 28, 26, 27, 32, 16, 24, 20, 22, 23]
+    values = [(c - 26.4) * LSB for c in codes]
+    assert measure.trial_crossing(codes, values) == pytest.approx(26.4, abs=1e-9)
+
+
+def test_trial_crossing_over_a_gap_and_in_either_order():
+    # tried codes 23 and 27 only around the crossing: a line between them
+    codes, values = [27, 23, 40], [0.3e-3, -0.9e-3, 5e-3]
+    assert measure.trial_crossing(codes, values) == pytest.approx(23 + 4 * 0.9 / 1.2, abs=1e-9)
+    assert measure.trial_crossing(codes[::-1], values[::-1]) == pytest.approx(26.0, abs=1e-9)
+
+
+def test_trial_crossing_averages_a_code_tried_twice():
+    codes, values = [30, 31, 31], [-0.2e-3, 0.1e-3, 0.3e-3]
+    assert measure.trial_crossing(codes, values) == pytest.approx(30 + 0.2 / 0.4, abs=1e-9)
+
+
+@pytest.mark.parametrize("codes, values", [
+    ([10, 20], [-1e-3, -2e-3]),           # never crosses
+    ([10, 20], [1e-3, -1e-3]),            # falls with the code
+    ([], []),
+    ([10, 20], [1e-3]),
+])
+def test_trial_crossing_fails_without_bracket(codes, values):
+    with pytest.raises(measure.MeasureError):
+        measure.trial_crossing(codes, values)
+
+
+def test_rising_edges_interpolated_and_after():
+    t = np.arange(0, 1e-6, 10e-9)
+    v = np.where((t % 200e-9) >= 100e-9, 1.8, 0.0)
+    edges = measure.rising_edges(t, v, 0.9)
+    assert edges == pytest.approx([95e-9, 295e-9, 495e-9, 695e-9, 895e-9], abs=1e-12)
+    assert measure.rising_edges(t, v, 0.9, after=300e-9) == pytest.approx([495e-9, 695e-9, 895e-9])
+    # falling edges are not rising ones
+    assert measure.rising_edges(t, 1.8 - v, 0.9)[0] == pytest.approx(195e-9, abs=1e-12)

@@ -153,49 +153,126 @@ def test_loop_post_missing_run_fails(tmp_path):
 
 # top
 
-TSWEEP, DWELL, TTEST = 1e-6, 0.5e-6, 34.5e-6
+TTEST, TDROP, DWELL = 1e-6, 17.4e-6, 0.4e-6
+TSWEEP = TDROP + 1e-6
+TQUIET = TSWEEP + 64 * DWELL
+T_DONE = TTEST + 15.3e-6
+SLOT_STARTS = [TTEST + 1.3e-6 + k * 1e-6 for k in range(6)] + [TTEST + 8.3e-6 + k * 1e-6 for k in range(6)]
 
 
-def top_files(folder, offset_codes, c1, c2, n, supply_ma=0.4, done=True):
-    t = np.arange(0, 50.5e-6 + 1e-9, 10e-9)
-    code = np.clip(np.floor((t - TSWEEP - 50e-9) / DWELL), 0, 63)
-    code[t > TSWEEP + 64 * DWELL + 50e-9] = 32
-    vd = (code - 31.5 - offset_codes) * LSB
-    t_done = TTEST + 15.3e-6
+def search_codes(crossing, offset_codes, swap):
+    """Trial codes of one ideal binary search and its result, for a comparator offset in codes."""
+    trial, tried = 0, []
+    for k in range(5, -1, -1):
+        code = trial | (1 << k)
+        tried.append(code)
+        # pass 1 keeps a bit while Vd plus the offset is below zero; the swapped pass sees -offset
+        seen = code - crossing + (-offset_codes if swap else offset_codes)
+        if seen < 0:
+            trial = code
+    return tried, trial
+
+
+def top_files(folder, crossing, offset_codes=0.0, supply_ma=0.4, done=True, sweep=True, tau=None,
+              n=None):
+    tend = TQUIET + 0.6e-6 if sweep else TDROP
+    t = np.arange(0, tend + 1e-9, 10e-9)
+    tried1, c1 = search_codes(crossing, offset_codes, False)
+    tried2, c2 = search_codes(crossing, offset_codes, True)
+    if n is None:
+        n = min(63, (c1 + c2 + 2) >> 1)
+    code = np.full(t.shape, 32.0)
+    cmpclk = np.zeros_like(t)
+    for start, tried in zip(SLOT_STARTS, tried1 + tried2):
+        code[(t >= start) & (t < start + 1e-6)] = tried
+        cmpclk[(t >= start + 0.8e-6) & (t < start + 0.9e-6)] = 1.8
+    code[(t >= T_DONE) & (t < TSWEEP + 50e-9)] = n
+    swept = (t >= TSWEEP + 50e-9) & (t < TQUIET + 50e-9)
+    code[swept] = np.floor((t[swept] - TSWEEP - 50e-9) / DWELL)
+    code[t >= TQUIET + 50e-9] = 0
+    vd = (code - crossing) * LSB
+    if tau is not None:
+        # first-order tail after every change of code in the sweep
+        steps = TSWEEP + 50e-9 + np.arange(64) * DWELL
+        for k, step in enumerate(steps[1:], start=1):
+            after = (t >= step) & (t < step + DWELL)
+            vd[after] -= LSB * np.exp(-(t[after] - step) / tau)
     word = np.zeros_like(t)
-    word[(t >= t_done - 8e-6) & (t < t_done - 1e-6)] = c1
-    word[(t >= t_done - 1e-6) & (t < t_done)] = c2
-    word[t >= t_done] = n
-    bits = [1.8 * ((word.astype(int) >> k) & 1) for k in range(5, -1, -1)]
-    done_level = 1.8 * ((t >= t_done) & done)
-    names = ["time", "vd", "supply_current", "v(done)"] + [f"v(null{k})" for k in range(5, -1, -1)]
-    columns(folder / "top.txt", names, [t, vd, np.full_like(t, supply_ma * 1e-3), done_level] + bits)
+    word[(t >= T_DONE - 8e-6) & (t < T_DONE - 1e-6)] = c1
+    word[(t >= T_DONE - 1e-6) & (t < T_DONE)] = c2
+    word[(t >= T_DONE) & (t < TDROP)] = n
+    null_bits = [1.8 * ((word.astype(int) >> k) & 1) for k in range(5, -1, -1)]
+    code_bits = [1.8 * ((code.astype(int) >> k) & 1) for k in range(5, -1, -1)]
+    done_level = 1.8 * ((t >= T_DONE) & (t < TDROP) & done)
+    names = (["time", "vd", "supply_current", "v(done)"] + [f"v(null{k})" for k in range(5, -1, -1)]
+             + ["v(cmpclk)"] + [f"v(b{k})" for k in range(5, -1, -1)])
+    columns(folder / "top.txt", names,
+            [t, vd, np.full_like(t, supply_ma * 1e-3), done_level] + null_bits + [cmpclk] + code_bits)
     (folder / "timing.txt").write_text(
-        f"dwell = {DWELL} tsweep = {TSWEEP} tquiet = 33.5e-6 ttest = {TTEST} tend = 50.5e-6 supply = 1.8\n")
+        f"dwell = {DWELL} tsweep = {TSWEEP} tquiet = {TQUIET} ttest = {TTEST} tdrop = {TDROP} "
+        f"tend = {tend} supply = 1.8 sweep = {1 if sweep else 0}\n")
+    return c1, c2, n
 
 
 def test_top_post_figures(tmp_path):
-    top_files(tmp_path, offset_codes=-6.4, c1=24, c2=26, n=26)
+    c1, c2, n = top_files(tmp_path, crossing=25.1 + 0.4, offset_codes=0.8)
     code, figures, err = run_post("top_post.py", tmp_path)
     assert code == 0, err
-    assert figures["code_err_lsb"] == pytest.approx(6.4, abs=1e-3)
+    assert figures["code_err_lsb"] == pytest.approx(6.4 - 0.4, abs=1e-3)
     assert figures["min_step_lsb"] == pytest.approx(1.0, abs=1e-3)
     assert figures["power_mw"] == pytest.approx(0.72, rel=1e-3)
-    assert figures["null_err_codes"] == pytest.approx(26 - 25.1, abs=1e-3)
-    assert figures["headroom_codes"] == 24
+    assert figures["null_err_codes"] == pytest.approx(n - 25.5, abs=1e-3)
+    assert figures["headroom_codes"] == min(c1, c2, 63 - c1, 63 - c2)
+    assert figures["settle_lsb"] < 1e-6
 
 
-@pytest.mark.parametrize("c1, c2", [(3, 60), (60, 3), (61, 2), (2, 61)])
-def test_top_post_headroom_either_order(tmp_path, c1, c2):
-    top_files(tmp_path, offset_codes=0.0, c1=c1, c2=c2, n=32)
+@pytest.mark.parametrize("offset_codes", [-4.3, 4.3])
+def test_top_post_headroom_either_order(tmp_path, offset_codes):
+    c1, c2, n = top_files(tmp_path, crossing=31.5, offset_codes=offset_codes)
+    assert c1 != c2
     code, figures, err = run_post("top_post.py", tmp_path)
     assert code == 0, err
     assert figures["headroom_codes"] == min(c1, c2, 63 - c1, 63 - c2)
-    assert figures["null_err_codes"] == pytest.approx(0.5, abs=1e-3)
+    assert figures["null_err_codes"] == pytest.approx(n - 31.5, abs=1e-3)
+
+
+@pytest.mark.parametrize("crossing, offset_codes", [(40.3, 2.6), (12.7, -1.4), (31.5, 0.0)])
+def test_top_post_sample_takes_crossing_from_trials(tmp_path, crossing, offset_codes):
+    c1, c2, n = top_files(tmp_path, crossing=crossing, offset_codes=offset_codes, sweep=False)
+    code, figures, err = run_post("top_post.py", tmp_path)
+    assert code == 0, err
+    assert "code_err_lsb" not in figures and "power_mw" not in figures
+    assert figures["null_err_codes"] == pytest.approx(n - crossing, abs=1e-3)
+
+
+def test_top_post_wrong_null_shows(tmp_path):
+    # a null code two codes high must show as an error of two codes more
+    c1, c2, n = top_files(tmp_path, crossing=30.2, n=None)
+    top_files(tmp_path, crossing=30.2, n=n + 2)
+    code, figures, err = run_post("top_post.py", tmp_path)
+    assert code == 0, err
+    assert figures["null_err_codes"] == pytest.approx(n + 2 - 30.2, abs=1e-3)
+
+
+@pytest.mark.parametrize("tau", [50e-9, 150e-9])
+def test_top_post_settle_lag(tmp_path, tau):
+    top_files(tmp_path, crossing=31.5, tau=tau)
+    code, figures, err = run_post("top_post.py", tmp_path)
+    assert code == 0, err
+    # what is left of a 1 LSB step at the read, 340 ns after it, changes this much in 100 ns
+    left = np.exp(-(DWELL - 50e-9 - 10e-9) / tau)
+    assert figures["settle_lsb"] == pytest.approx(left * (np.exp(100e-9 / tau) - 1), rel=0.05)
 
 
 def test_top_post_without_done_fails(tmp_path):
-    top_files(tmp_path, offset_codes=0.0, c1=31, c2=31, n=32, done=False)
+    top_files(tmp_path, crossing=31.5, done=False)
+    code, figures, _ = run_post("top_post.py", tmp_path)
+    assert code != 0 and not figures
+
+
+def test_top_post_missing_timing_value_fails(tmp_path):
+    top_files(tmp_path, crossing=31.5)
+    (tmp_path / "timing.txt").write_text((tmp_path / "timing.txt").read_text().replace("sweep = 1", ""))
     code, figures, _ = run_post("top_post.py", tmp_path)
     assert code != 0 and not figures
 
