@@ -14,7 +14,7 @@ remnull cmpcheck: comparator decisions from the buffers, and well current
 * current into the comparator's well over the CLK-high windows, from the bias cell's NWC.
 * maxstep is the transient's largest step, 5 ns as in the top bench; --at maxstep=0.1n reruns it
 * finer to show that no decision depends on the step.
-.options bypass=0
+.options bypass=0 klu
 .param maxstep=5n
 .csparam maxstep={maxstep}
 .param d0=30u d1=-30u d2=-30u d3=30u d4=20m d5=-20m d6=20m d7=-20m d8=30u d9=20m d10=-30u

@@ -20,8 +20,9 @@ CLOADP OUTP VCM 20p
 RLOADN OUTN VCM 10k
 CLOADN OUTN VCM 20p
 
-* test pad with a tester probe
-RATEST ATEST 0 1meg
+* test pad with a voltmeter in its high-impedance mode, at the supported load's worst end:
+* the least resistance, 1 Gohm, and the most capacitance, 5 pF
+RATEST ATEST 0 1g
 CATEST ATEST 0 5p
 
 * logic input of CMPQ

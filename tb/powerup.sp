@@ -8,7 +8,7 @@ remnull powerup: the core coming up from no supply
 * switch kicks Vd by about 1.6 LSB for 0.2 us. powerup_post.py prints t_us, the time from the
 * ramp's end until Vd stays within 0.5 LSB of its value at tswap, vd_mv, that value, and
 * wrong_decisions, of the two decisions.
-.options bypass=0
+.options bypass=0 klu
 .include $ROOT/tb/fixture.sp
 .include $ROOT/cir/core.sp
 .param tramp=10u tswap={tramp+1.5u} tend={tramp+2.1u} tedge=1n

@@ -1,6 +1,8 @@
 remnull settle: full-scale code steps
 * All six bits step together, 0 -> 63 at tup and 63 -> 0 at tdown, with 1 ns edges through
-* 1 kohm. settle_post.py prints t_us, the slower of the two steps to 0.5 LSB of Vd.
+* 1 kohm. settle_post.py prints t_us, the slower of the two steps to 0.5 LSB of Vd. KLU solves
+* the matrix about twice as fast as the default solver, with the same result.
+.options klu
 .include $ROOT/tb/fixture.sp
 .include $ROOT/tb/static.sp
 .include $ROOT/cir/core.sp
