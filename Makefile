@@ -2,6 +2,7 @@
 SHELL := bash
 PYTHON ?= python3
 SIGNOFF ?= signoff
+MAGIC ?= magic
 CONFIG := signoff/remnull.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 B ?= top
@@ -9,7 +10,7 @@ C ?= tt
 S ?= 0
 SIMLOG := build/signoff/remnull.sim.top/spec/top/tt/post.log
 
-.PHONY: all rtl layout sim bench test pytest signoff pending crossed clean
+.PHONY: all rtl layout extract sim bench test pytest signoff pending crossed clean
 
 all: rtl
 
@@ -23,6 +24,12 @@ build/rtl/seq_cosim.vvp: rtl/seq.sv rtl/seq_cosim.sv
 # buf and bias drawn from layers: build/gds/buf.gds, build/gds/bias.gds
 layout:
 	$(PYTHON) layout/draw.py
+
+# buf and bias extracted by Magic with identical fingers merged: build/extracted_merged/
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+extract: layout
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl < /dev/null
 
 # whole circuit at typical: Vd at every code and the null code
 sim: rtl
@@ -39,7 +46,7 @@ test: pytest signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl layout
+signoff: rtl layout extract
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit $$?; \
