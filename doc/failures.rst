@@ -161,11 +161,17 @@ Sequencer counted both clock edges
    passed through the unknown state, and Icarus takes 0 to x and x to 1 each as a rising edge.
    Fix: one threshold, in_low = in_high = 0.9 V.
 
-Operating points of the trees need gmin stepping
-   Every .op of the core took about 3 s of gmin stepping, so 64 operating points cost
-   3.5 minutes a run. Cause: the nodes between off transmission gates have no DC path. Fix:
-   the dc bench steps the code in a transient with a 0.5 us dwell (about 35 s a run); the trim
-   bench keeps .op (temperature must change) but finds the crossing by bisection.
+Operating points of the core need gmin stepping
+   Every .op of the core takes 13 to 17 s (about 2000 Newton iterations of dynamic gmin
+   stepping), so 64 operating points would cost 15 minutes a run, and the trim bench's 26
+   operating points cost 7.7 CPU-minutes a sample. Cause: direct Newton iteration from zero
+   fails in the bias cell (its NC replica branch), the string's source and sink stacks, the
+   buffers and the comparator, each alone; the trees converge directly, since each of their
+   nodes is driven through an on switch. ``.options rshunt`` and larger iteration limits do
+   not help, and a dc sweep of the code falls back to gmin stepping at every point. A
+   ``.nodeset`` of every node from a converged point converges in 7 iterations, but only at
+   the same code and temperature. Fix: the dc and trim benches step the code in transients
+   (trim with stop, alter and resume), one operating point per temperature.
 
 Whole-circuit transient held to the print step
    ngspice limits the step to the print step when no maximum is given, so the 6 us settle run
@@ -177,3 +183,70 @@ VCM source resistance capped the measured loop gain
    VCM resistance closes a second loop through the load and the string that the break at FB
    does not open. It cancels for differential Vd. Fix: the bench's VCM source is stiff, as the
    specification's bench provides it; the effect is listed in the design review.
+
+Whole-circuit bench cost 13 CPU-minutes
+   One run of the top bench took 13 CPU-minutes at tt for 30 us: 24,000 time points, about
+   67 in every 100 ns clock period, each costing about 30 ms. Cause: every edge of the pulse
+   clock (a 1 ns ramp through 1 kohm into the pin) starts a cascade of short steps after its
+   breakpoints, and the default sparse solver took half of each point's time. Fix: KLU, and
+   the clock, which reaches only the sequencer's threshold bridge, given as a 10 MHz sine
+   through the pin's 1 kohm: a quiet period now costs about 20 points, the 5 ns step's floor.
+
+Logic clock voided runs
+   A logic clock (d_osc) into the sequencer was as cheap as the sine, but at ss_hot and ff_cold
+   Icarus reported time stepping back by 0.1 to 1.2 ns ("time reversal") at slot boundaries,
+   which voids the run. Cause: the logic was advanced to a clock event at a time point that
+   the analog solver then rejected; Icarus cannot step back. The figures of such a run equalled
+   those of a clean one, but the run is void. Fix: the sine clock through the threshold bridge,
+   whose events follow accepted analog points (no reversal at the failing sample).
+
+Top bench read codes before they settled
+   With a 0.2 us dwell each code was read 138 ns after B changed, so every read after code 0
+   lagged by about 0.17 LSB at ss_hot (main_monotonic 0.84 LSB, and the zero crossing behind
+   null_err_codes 0.17 code late). Fix: a 0.4 us dwell, read 340 ns after B; the bench prints
+   settle_lsb, the change of Vd over the last 100 ns of a dwell, which bounds what is left of
+   a tail faster than 140 ns (0.014 LSB at tt).
+
+Test pad loaded the string
+   A 1 Mohm probe on ATEST drew 0.6 uA of the string's 1 uA through the mux and moved the held
+   Vd by 4.9 mV (15.7 LSB) with T63 selected. Cause: the mux reads the string and the buffer
+   inputs without a follower, and no load limit was stated. Fix: the supported load is at
+   least 1 Gohm in parallel with at most 5 pF, at most 1 nA in all; the fixture's probe is that
+   load, and the atest bench holds the disturbance under 0.1 LSB (0.016 LSB at tt).
+
+Trapezoidal ringing on the test pad
+   The first atest runs showed T63 ringing by +/-50 uV from point to point after each selection
+   step. Cause: the trapezoidal rule rings on the 5 pF pad behind the switch. Fix: Gear
+   integration in that bench; a run with reltol 1e-5 agreed within 1e-5 LSB.
+
+A failed measure kept the previous state's value
+   With a read node missing, the atest deck still printed a figure from the last good reading.
+   Fix: each reading is dropped after use and figures print only when all six were read.
+
+Layout
+------
+
+Bias copies 18 % high on the first extraction
+   The NMOS mirror was drawn in 2 um fingers, while the copies it drives (the string's sink,
+   the benches' sinks) are single fingers of 8 to 9 um, and the kit's nfet carries 17 % less
+   current per um in 2 um fingers. Fix: the NMOS mirror and its cascodes are drawn as single
+   fingers of the schematic's widths, next to each other with a shared source, and the PMOS
+   reference in 25 um fingers like the buffer tail that copies it (12.5 um fingers gave
+   -3.7 % at tt, 25 um fingers -0.14 %).
+
+String current 1.2 % low after the bias cell was redrawn
+   With the PMOS reference in four 25 um fingers the string's 42 um source carried 2.4 % less
+   and the LSB fell from 312.4 to 308.6 uV at tt (main_typical 0.39 LSB). Cause: the same
+   finger-width dependence of the pfet's current per um. Fix: source fingers widened to 43 um,
+   312.2 uV at tt.
+
+Fingers too tall for the tap rule
+   Fingers of up to 79 um would leave diffusion more than 15 um from a tap (Magic's full
+   rules). Fix: more, shorter fingers (input pair 24 x 26.25 um, loads 30 x 25 um, folding
+   sources 8 x 16.25 um), with the schematics' nf and junction areas changed to match.
+
+Metal rules at the first DRC
+   mcon sat 0.01 um from the edge of metal 1 on the 2 um resistor heads (791_m1.4, met1.4),
+   and single-track metal-3 columns were under the minimum area (m3.6). Fix: contacts inset to
+   0.1 um, columns given a minimum length.
+

@@ -198,6 +198,19 @@ def rising_edges(t, v, threshold, after=None):
     return edges
 
 
+def tail_left(last, previous):
+    """What is left of a settling tail after the last of two equal intervals, from the changes
+    over both: last r / (1 - r) with r = last / previous for a geometric decay, and the sum of
+    both changes where the tail is not yet decaying that way (growing, or of changing sign)."""
+    last = np.atleast_1d(np.asarray(last, dtype=float))
+    previous = np.atleast_1d(np.asarray(previous, dtype=float))
+    left = np.abs(last) + np.abs(previous)
+    decaying = (last * previous > 0) & (np.abs(last) < np.abs(previous))
+    ratio = np.abs(last[decaying]) / np.abs(previous[decaying])
+    left[decaying] = np.abs(last[decaying]) * ratio / (1 - ratio)
+    return left
+
+
 def sample(t, v, at):
     """Values of v at the times 'at', linearly interpolated; every time must lie inside t."""
     t = np.asarray(t, dtype=float)

@@ -14,20 +14,22 @@ remnull top: whole circuit with the sequencer in d_cosim
 .include $ROOT/cir/core.sp
 
 * Codes change on the clock's falling edges, half a period before the register takes them.
-* Each code is read 0.34 us after B changes, once its step has settled to well under 0.02 LSB.
-.param dwell=0.4u tedge=1n treset=0.3u ttest=1u
+* Each code is read 0.39 us after B changes, once its step has settled to under 0.02 LSB.
+.param dwell=0.45u tedge=1n treset=0.3u ttest=1u
 .param tdrop={ttest+16.4u} tsweep={tdrop+1u} tquiet={tsweep+64*dwell}
 .param tend={MC_MM_SWITCH > 0.5 ? tdrop : tquiet+0.6u}
 .csparam dwell={dwell} tsweep={tsweep} tquiet={tquiet} ttest={ttest} tdrop={tdrop} tend={tend}
 .csparam supply={vdd} sweep={MC_MM_SWITCH > 0.5 ? 0 : 1}
 
-* clock as logic
-* CLK reaches only the sequencer, so it is given as a logic clock: 600 analog clock edges
-* would cost more time points than the rest of the run. 10 MHz, first rising edge at 50 ns.
-VCLKRATE CLKRATE 0 0
-ACLK CLKRATE DCLK clock
-.model clock d_osc cntl_array=[-1 1] freq_array=[10e6 10e6] duty_cycle=0.5 init_phase=0
-+ rise_delay=10p fall_delay=10p
+* clock
+* CLK reaches only the sequencer, through a threshold bridge, so it is given as a 10 MHz sine
+* through the pin's resistance: the bridge turns it into the same edges, rising at 50 ns past
+* each 100 ns, without the breakpoints of a pulse source, which cost about 30 time points an
+* edge (600 edges a run). A logic clock (d_osc) was as cheap, but Icarus then saw time step back
+* by a fraction of a nanosecond after a rejected analog step, which voids the run.
+VCLK CLKSRC 0 sin({vdd/2} {vdd/2} 10meg 0 0 180)
+RCLK CLKSRC CLK 1k
+CCLK CLK 0 1p
 
 * reset, test and code pins: real edges through the driver's resistance and the wiring
 VRST RSTSRC 0 pwl(0 0 {treset} 0 {treset+tedge} {vdd})
@@ -56,8 +58,8 @@ RCODE5 CODE5SRC CODE5 1k
 CCODE5 CODE5 0 1p
 
 * sequencer: seq.sv in Icarus, built by make rtl
-AIN [RST_N TEST CMPQ CODE5 CODE4 CODE3 CODE2 CODE1 CODE0]
-+ [DRST DTEST DCMPQ DCODE5 DCODE4 DCODE3 DCODE2 DCODE1 DCODE0] pins_in
+AIN [CLK RST_N TEST CMPQ CODE5 CODE4 CODE3 CODE2 CODE1 CODE0]
++ [DCLK DRST DTEST DCMPQ DCODE5 DCODE4 DCODE3 DCODE2 DCODE1 DCODE0] pins_in
 .model pins_in adc_bridge in_low=0.9 in_high=0.9
 ASEQ [DCLK DRST DTEST DCMPQ DCODE5 DCODE4 DCODE3 DCODE2 DCODE1 DCODE0]
 + [DB5 DB4 DB3 DB2 DB1 DB0 DSWAP DCMPCLK DTEN DTS1 DTS0 DN5 DN4 DN3 DN2 DN1 DN0 DDONE] sequencer

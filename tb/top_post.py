@@ -14,8 +14,8 @@ SLOT = 1e-6
 PASS = 7 * SLOT
 GUARD = 10e-9
 QUIET = 0.5e-6
-# Vd's change over the last 100 ns of a dwell bounds what is left of a tail faster than 140 ns
-LAG = 100e-9
+# the tail left at each read is extrapolated from Vd's changes over the last two 50 ns
+LAG = 50e-9
 # each trial is read this long before its comparator clock rises
 BEFORE_DECISION = 20e-9
 
@@ -58,12 +58,13 @@ def trials(wave, times, t_done):
 
 
 def sweep(wave, times):
-    """Vd at the end of each code's dwell, and the lag left there."""
+    """Vd at the end of each code's dwell, and the largest tail left there, in LSB."""
     t = measure.column(wave, "time")
     ends = times["tsweep"] + (np.arange(measure.CODES) + 1) * times["dwell"] - GUARD
     vd = measure.sample(t, measure.column(wave, "vd"), ends)
-    earlier = measure.sample(t, measure.column(wave, "vd"), ends - LAG)
-    return vd, float(np.max(np.abs(vd - earlier)) / measure.LSB)
+    before = measure.sample(t, measure.column(wave, "vd"), ends - LAG)
+    earlier = measure.sample(t, measure.column(wave, "vd"), ends - 2 * LAG)
+    return vd, max(measure.tail_left(vd - before, before - earlier)) / measure.LSB
 
 
 def main():

@@ -320,3 +320,18 @@ def test_rising_edges_interpolated_and_after():
     assert measure.rising_edges(t, v, 0.9, after=300e-9) == pytest.approx([495e-9, 695e-9, 895e-9])
     # falling edges are not rising ones
     assert measure.rising_edges(t, 1.8 - v, 0.9)[0] == pytest.approx(195e-9, abs=1e-12)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_tail_left_of_an_exponential(sign):
+    # a tail of 0.1 at the read decaying with 80 ns, seen over two 50 ns intervals
+    tau, interval, left = 80e-9, 50e-9, 0.1
+    at = sign * left * np.exp(-np.array([0.0, interval, 2 * interval]) / -tau)
+    last, previous = at[0] - at[1], at[1] - at[2]
+    assert measure.tail_left(last, previous)[0] == pytest.approx(left, rel=1e-9)
+
+
+def test_tail_left_not_decaying_takes_both_changes():
+    # a tail that grows, or changes sign, gets the sum of both changes
+    assert measure.tail_left([0.03, 0.02], [0.01, -0.05]) == pytest.approx([0.04, 0.07])
+    assert measure.tail_left([0.0], [0.0]) == pytest.approx([0.0])

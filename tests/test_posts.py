@@ -153,7 +153,7 @@ def test_loop_post_missing_run_fails(tmp_path):
 
 # top
 
-TTEST, TDROP, DWELL = 1e-6, 17.4e-6, 0.4e-6
+TTEST, TDROP, DWELL = 1e-6, 17.4e-6, 0.45e-6
 TSWEEP = TDROP + 1e-6
 TQUIET = TSWEEP + 64 * DWELL
 T_DONE = TTEST + 15.3e-6
@@ -254,14 +254,14 @@ def test_top_post_wrong_null_shows(tmp_path):
     assert figures["null_err_codes"] == pytest.approx(n + 2 - 30.2, abs=1e-3)
 
 
-@pytest.mark.parametrize("tau", [50e-9, 150e-9])
+@pytest.mark.parametrize("tau", [50e-9, 85e-9, 150e-9])
 def test_top_post_settle_lag(tmp_path, tau):
     top_files(tmp_path, crossing=31.5, tau=tau)
     code, figures, err = run_post("top_post.py", tmp_path)
     assert code == 0, err
-    # what is left of a 1 LSB step at the read, 340 ns after it, changes this much in 100 ns
+    # what is left of a 1 LSB step at the read, 10 ns before the dwell ends
     left = np.exp(-(DWELL - 50e-9 - 10e-9) / tau)
-    assert figures["settle_lsb"] == pytest.approx(left * (np.exp(100e-9 / tau) - 1), rel=0.05)
+    assert figures["settle_lsb"] == pytest.approx(left, rel=0.05)
 
 
 def test_top_post_without_done_fails(tmp_path):
