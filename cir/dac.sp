@@ -4,13 +4,14 @@
 + T32 T33 T34 T35 T36 T37 T38 T39 T40 T41 T42 T43 T44 T45 T46 T47 T48 T49 T50 T51 T52 T53 T54 T55 T56 T57 T58 T59 T60 T61 T62 T63
 
 * source, 1 uA into T63
-* Five pfets of the unit's length in series, W trimmed to 1.005 uA at tt, because a stack
-* carries 19 % more than its W/L of 8.4 suggests; 210 um2 of gate keeps sigma(I) near 1.2 %
-XSOURCE1 SOURCE1 PB VDD VDD sky130_fd_pr__pfet_01v8 w=42 l=1 ad=12.18 as=12.18 pd=84.58 ps=84.58
-XSOURCE2 SOURCE2 PB SOURCE1 VDD sky130_fd_pr__pfet_01v8 w=42 l=1 ad=12.18 as=12.18 pd=84.58 ps=84.58
-XSOURCE3 SOURCE3 PB SOURCE2 VDD sky130_fd_pr__pfet_01v8 w=42 l=1 ad=12.18 as=12.18 pd=84.58 ps=84.58
-XSOURCE4 SOURCE4 PB SOURCE3 VDD sky130_fd_pr__pfet_01v8 w=42 l=1 ad=12.18 as=12.18 pd=84.58 ps=84.58
-XSOURCE5 SOURCETOP PB SOURCE4 VDD sky130_fd_pr__pfet_01v8 w=42 l=1 ad=12.18 as=12.18 pd=84.58 ps=84.58
+* Five pfets of the unit's length in series, W set by simulation for 1.005 uA at tt from the
+* bias cell's 25 um reference fingers, because a stack carries about 20 % more than its W/L of
+* 8.6 suggests; 215 um2 of gate keeps sigma(I) near 1.2 %
+XSOURCE1 SOURCE1 PB VDD VDD sky130_fd_pr__pfet_01v8 w=43 l=1 ad=12.47 as=12.47 pd=86.58 ps=86.58
+XSOURCE2 SOURCE2 PB SOURCE1 VDD sky130_fd_pr__pfet_01v8 w=43 l=1 ad=12.47 as=12.47 pd=86.58 ps=86.58
+XSOURCE3 SOURCE3 PB SOURCE2 VDD sky130_fd_pr__pfet_01v8 w=43 l=1 ad=12.47 as=12.47 pd=86.58 ps=86.58
+XSOURCE4 SOURCE4 PB SOURCE3 VDD sky130_fd_pr__pfet_01v8 w=43 l=1 ad=12.47 as=12.47 pd=86.58 ps=86.58
+XSOURCE5 SOURCETOP PB SOURCE4 VDD sky130_fd_pr__pfet_01v8 w=43 l=1 ad=12.47 as=12.47 pd=86.58 ps=86.58
 XSOURCECAS T63 PC SOURCETOP VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ W/L 10, the unit cascode's current density
 
 * sink, 1 uA out of T0

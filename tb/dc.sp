@@ -3,6 +3,11 @@ remnull dc: Vd at all 64 codes
 * dwell, once the steps and the trees' charge injection have settled to under 0.005 LSB.
 * A transient is used because an operating point of the trees needs gmin stepping at every code.
 * dc_post.py prints dnl_lsb, offset_mv, span_mv and inl_lsb.
+* KLU halves the cost of a time point. Source stepping from the start finds the operating
+* point in about 450 iterations where gmin stepping takes 1500 to 2000, and reaches the same
+* solution to 1e-10 V. Where it fails (tt without mismatch), ngspice falls back on a transient
+* operating point in as many iterations as gmin stepping, and the first microsecond settles it.
+.options klu noopiter gminsteps=0
 .include $ROOT/tb/fixture.sp
 .include $ROOT/tb/static.sp
 .include $ROOT/cir/core.sp
@@ -29,6 +34,7 @@ XCORE VDD VSS VCM IBIAS OUTP OUTN OUTP OUTN ATEST B0 B1 B2 B3 B4 B5 SWAP CMPCLK 
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+save v(outp) v(outn)
 echo "dwell = $&dwell tsweep = $&tsweep tend = $&tend" > timing.txt
 tran 10n $&tend 0 50n
 linearize

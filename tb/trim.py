@@ -45,16 +45,25 @@ def write_deck(folder):
 
 
 def simulate(folder, deck):
+    """Run ngspice on the deck, keeping its log and printing its progress lines as they come."""
     print(f"trim: ngspice {deck}", flush=True)
     log = os.path.join(folder, "trim_run.log")
+    errors = []
     with open(log, "w") as out:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-    text = open(log).read()
-    if result.returncode != 0:
-        raise measure.MeasureError(f"ngspice exited with {result.returncode}; see {log}")
-    for line in text.splitlines():
-        if line.lstrip().lower().startswith("error"):
-            raise measure.MeasureError(f"ngspice: {line.strip()}; see {log}")
+        # line-buffer ngspice's output so that each read shows as it is made
+        process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", deck], cwd=folder, text=True,
+                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        for line in process.stdout:
+            out.write(line)
+            if line.startswith("trim:"):
+                print(line.rstrip(), flush=True)
+            if line.lstrip().lower().startswith("error"):
+                errors.append(line.strip())
+        returncode = process.wait()
+    if returncode != 0:
+        raise measure.MeasureError(f"ngspice exited with {returncode}; see {log}")
+    if errors:
+        raise measure.MeasureError(f"ngspice: {errors[0]}; see {log}")
 
 
 def residual(folder):
@@ -64,7 +73,8 @@ def residual(folder):
     upper = measure.read_scalar(search, "upper")
     vd_lower = measure.read_scalar(search, "vd_lower")
     vd_upper = measure.read_scalar(search, "vd_upper")
-    if upper != lower + 1 or not vd_lower < 0 <= vd_upper:
+    adjacent = 0 <= lower and upper == lower + 1 and upper <= measure.CODES - 1
+    if not adjacent or not vd_lower < 0 <= vd_upper:
         raise measure.MeasureError(
             f"the search ended at codes {lower:g} and {upper:g} with Vd {vd_lower:.3e} and {vd_upper:.3e} V, "
             "which do not bracket the zero crossing")
