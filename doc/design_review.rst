@@ -109,3 +109,85 @@ are schematic runs of the project's benches through ``signoff sim`` unless a row
        common-mode loop gain is 2 Rv / 10 kohm. The loop bench drives VCM stiffly, as the
        specification's bench does, and the datasheet will state the effect.
      - ``loop``: 107.8 dB with a stiff VCM, 60.0 dB with 10 ohm (one run each at tt).
+   * - L1
+     - The top bench read each code 138 ns after B changed (0.2 us dwell), so every read after
+       code 0 lagged by about 0.17 LSB at ss_hot: main_monotonic's 0.84 LSB was that lag, and
+       the crossing behind null_err_codes came out 0.17 code late, on the side that has no
+       margin.
+     - medium
+     - A 0.4 us dwell, each code read 340 ns after B changes. The bench prints settle_lsb, the
+       change of Vd over the last 100 ns of a dwell, which bounds the lag left by any tail
+       faster than 140 ns.
+     - ``top`` main_monotonic and null_code at every corner; settle_lsb at most 0.0086 LSB (ss_hot) in
+       the sign-off run of commit 957346a; main_monotonic at least 0.996 LSB.
+   * - L2
+     - The test mux read the string without a stated load: a 1 Mohm probe drew 0.6 uA from T63,
+       which read 60 % low, and moved the held Vd(N) by 4.9 mV (15.7 LSB).
+     - medium
+     - The supported ATEST load is at least 1 Gohm in parallel with at most 5 pF, at most 1 nA
+       in all (pin table, README). The fixture's probe is that load. A follower was not taken:
+       its own offset would add onto the buffer-offset reading OUTx - Vx that the pad serves.
+     - ``atest`` bench, row atest_disturb (at most 0.1 LSB at tt): 0.016 LSB at tt, 0.030 at
+       ss_cold, 0.014 at ff_hot (extracted buf and bias); 15.7 LSB with the old 1 Mohm probe.
+   * - L3
+     - The comparator's recovery from a large input was checked only with a 4 ns input edge;
+       in the chip its input follows the buffers' 77 ns tail, and without mismatch every
+       corner's crossing sits at 31.5, so no whole-circuit run made a small decision after a
+       large opposite one.
+     - medium
+     - cmpcheck drives the comparator through both real buffers (20 kohm source, 10 kohm //
+       20 pF load), with 17 decisions including the ss_hot case of a search crossing at code
+       47.9 (-6.2 mV, then +39 uV 0.8 us later) in both SWAP states. Top runs with
+       off-centre mismatch samples at ss_hot and ff_cold record N against the crossing.
+     - ``cmpcheck`` row cmp_decisions, 0 of 17 wrong at every corner and at 18 crossed corners;
+       ``top`` with three mismatch samples at ss_hot and at ff_cold
+       (``--corner tt,ss_hot,ff_cold --samples 3``, extracted buf and bias, recorded once):
+       crossings 29.92, 32.15 and 32.85 at ss_hot gave N 30, 32 and 33 (N less the crossing
+       +0.09, -0.15, +0.15 code); 28.77, 32.72 and 33.34 at ff_cold gave 29, 33 and 34 (+0.23,
+       +0.28, +0.66), with comparator offsets of up to 3.5 codes (c1 36, c2 29).
+   * - L4
+     - The bare StrongARM decided wrongly at a 5 ns step and rightly at 100 ps; no run showed
+       that the preamplified comparator no longer depends on the step.
+     - medium
+     - cmpcheck takes its largest step as a parameter (``--at maxstep=0.1n``).
+     - Four recorded runs of the 13-decision deck and four of the 17-decision deck, ss_cold
+       and ff_hot at 5 ns and 0.1 ns: the same decisions, none wrong, each Q a full level
+       (below 30 nV or at the rail); well_na 0.59 and 0.58 nA at ss_cold, 0.55 and 0.56 nA at
+       ff_hot (13 decisions, schematic).
+   * - L5
+     - CI took 75 minutes of its 120 on a machine of this kind (554 CPU-minutes: top 205, trim
+       216, dc 133), with layout, model, flow and faults still to add, and a later machine may
+       have 2 cores.
+     - high
+     - KLU in every transient bench (about 1.8 times faster); the clock given to the sequencer
+       as logic (d_osc), so that its 600 edges add no analog time points; a mismatch sample of
+       top stops once the search is done and takes the crossing from the codes that the two
+       searches tried; the trim bench in one transient a temperature with a secant search
+       (6.7 to 0.75 CPU-minutes a sample) and the dc bench with KLU and source stepping (1.7 to
+       0.88 CPU-minutes a run), both moving no figure by more than 0.11 uV; the extracted cells simulated with their identical fingers
+       merged. No check, sample or corner was dropped.
+     - README table of each bench's runs and CPU time, measured as CI runs them: 140
+       CPU-minutes, 19 minutes of wall time on 8 cores (commit 957346a).
+   * - L6
+     - No run showed the chip coming up from power-on; every bench starts from an operating
+       point.
+     - medium
+     - None needed: the powerup bench ramps VDD from 0 in 10 us with IBIAS flowing, from
+       all-zero nodes (uic), and shows the bias, both well biases, both buffers and the latch
+       up: Vd within 0.5 LSB of its code's value before the ramp ends, both decisions right.
+     - ``powerup`` rows power_up (at most 0.8 us) and power_up_decisions at ss_cold and ff_hot.
+   * - D1
+     - The bias cell's NMOS reference drawn in interdigitated 2 um fingers carried 17 % less
+       current per um than the single-finger copies it feeds.
+     - medium
+     - The NMOS reference and its copies are single fingers of the schematic's widths, side by
+       side with a shared source, not interdigitated; the PMOS reference and its copies are
+       interdigitated in 25 um fingers, as is the buffer tail that copies them.
+     - ``biascopy`` row bias_copy_current (at most 10 %): -3.8 % worst, at ss_cold,
+       extracted.
+   * - D2
+     - The buffer's analog row would be judged on a schematic bias cell once the bias cell is
+       drawn: signoff holds an analog row to the extracted netlist of every cell its bench uses.
+     - low
+     - bufloop biases the buffer from the drawn, extracted bias cell.
+     - ``bufloop`` rows buf_loop_gain and buf_phase_margin at every corner.

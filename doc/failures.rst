@@ -170,8 +170,11 @@ Operating points of the core need gmin stepping
    nodes is driven through an on switch. ``.options rshunt`` and larger iteration limits do
    not help, and a dc sweep of the code falls back to gmin stepping at every point. A
    ``.nodeset`` of every node from a converged point converges in 7 iterations, but only at
-   the same code and temperature. Fix: the dc and trim benches step the code in transients
-   (trim with stop, alter and resume), one operating point per temperature.
+   the same code and temperature. Fix: the dc bench steps the code in a transient whose
+   operating point starts from source stepping (about 450 iterations); the trim bench runs one
+   transient a temperature and steps the code and the supply inside it with stop, alter and
+   resume. Source stepping failed at -40 C after an earlier analysis in the same run, so only
+   the trim bench's first operating point uses it.
 
 Whole-circuit transient held to the print step
    ngspice limits the step to the print step when no maximum is given, so the 6 us settle run
@@ -203,9 +206,10 @@ Logic clock voided runs
 Top bench read codes before they settled
    With a 0.2 us dwell each code was read 138 ns after B changed, so every read after code 0
    lagged by about 0.17 LSB at ss_hot (main_monotonic 0.84 LSB, and the zero crossing behind
-   null_err_codes 0.17 code late). Fix: a 0.4 us dwell, read 340 ns after B; the bench prints
-   settle_lsb, the change of Vd over the last 100 ns of a dwell, which bounds what is left of
-   a tail faster than 140 ns (0.014 LSB at tt).
+   null_err_codes 0.17 code late). A 0.4 us dwell still left 0.018 LSB at ss_hot, where the
+   last of the tail decays with about 84 ns. Fix: a 0.45 us dwell, each code read 390 ns after
+   B; the bench prints settle_lsb, the tail left at each read as extrapolated from Vd's changes
+   over the last two 50 ns (at most 0.0086 LSB, ss_hot).
 
 Test pad loaded the string
    A 1 Mohm probe on ATEST drew 0.6 uA of the string's 1 uA through the mux and moved the held
@@ -249,4 +253,21 @@ Metal rules at the first DRC
    mcon sat 0.01 um from the edge of metal 1 on the 2 um resistor heads (791_m1.4, met1.4),
    and single-track metal-3 columns were under the minimum area (m3.6). Fix: contacts inset to
    0.1 um, columns given a minimum length.
+
+Magic's merged fingers carried the wrong junctions
+   ``ext2spice merge conservative`` gave the buffer's tail 1.5 times its junction area (667
+   against 443 um2) and TOPL 2 % less. Cause: it keeps one finger's ad, as, pd and ps and
+   multiplies them, and the tail's dummy held the net's remainder. Fix: layout/extract.tcl
+   merges only fingers whose junctions are identical too.
+
+A merged device had the mismatch of one finger
+   A kit device written with ``m=N`` alone showed sqrt(N) times the mismatch of N separate
+   fingers (2.05 % against 0.99 % for four 25 um pfet fingers, 400 draws). Cause: the kit divides
+   each mismatch draw by sqrt(w l mult), and ngspice's m does not set mult. Fix: merged devices
+   carry ``m=N mult=N`` (0.96 %).
+
+Wiring capacitance 1000 times too large
+   After ``extract no all``, turning capacitance, coupling and adjust back on gave 3.76 pF from
+   INM to INP, where Magic's default gives 3.69 fF. Fix: the script keeps Magic's default
+   extraction options.
 
