@@ -166,8 +166,9 @@ are schematic runs of the project's benches through ``signoff sim`` unless a row
        (6.7 to 0.75 CPU-minutes a sample) and the dc bench with KLU and source stepping (1.7 to
        0.88 CPU-minutes a run), both moving no figure by more than 0.11 uV; the extracted cells simulated with their identical fingers
        merged. No check, sample or corner was dropped.
-     - README table of each bench's runs and CPU time, measured as CI runs them: 140
-       CPU-minutes, 19 minutes of wall time on 8 cores (commit 957346a).
+     - README table of each bench's runs and CPU time, measured as CI runs them: 175
+       CPU-minutes and 24 minutes of wall time on 8 cores in the run of commit bc7496f (138
+       CPU-minutes and 19 minutes for the same benches in that of 957346a).
    * - L6
      - No run showed the chip coming up from power-on; every bench starts from an operating
        point.

@@ -49,7 +49,8 @@ zero reference.
 ## Results
 
 Figures from the sign-off run `signoff run signoff/remnull.toml` made by `.ci/run` in a clean
-clone of commit 957346a (spec/table.md of that run). Every bench of the whole circuit simulates
+clone of commit bc7496f (spec/table.md of that run; an earlier run of commit 957346a, with the
+same circuits and benches, gave the same figures). Every bench of the whole circuit simulates
 the drawn buffers and bias cell as extracted (capacitance, identical fingers merged); the
 string, trees, comparator and test mux are schematics with estimated wire loads, so signoff
 prints each row as met on the schematic. No figure comes from the model.
@@ -94,29 +95,31 @@ and 1.6 V) are run outside CI by `make crossed`; doc/crossed.rst has the table, 
 
 ## Cost of CI
 
-`.ci/run` in the clean clone of commit 957346a took 19 minutes of wall time (1158 s) on 8
-cores. The table gives each bench's runs as CI makes them and their CPU time, taken as the wall
-time of each run (deck written to log closed), since every ngspice run is one thread and no
-more runs than cores were in flight. Simulation in all: 140 CPU-minutes against a budget of 200.
+`.ci/run` in the clean clone of commit bc7496f took 24 minutes of wall time (1433 s) on 8 cores,
+and `make test` with everything it ran used 176 CPU-minutes (173.7 user, 2.4 system), against a
+budget of 200. The table gives each bench's runs as CI makes them and their CPU time, taken as
+the wall time of each run (deck written to log closed): every ngspice run is one thread, and no
+more runs than cores were in flight. The same benches cost 138 CPU-minutes in the run of commit
+957346a on the same machine, so expect a spread of 25 % between runs.
 
 | configuration | bench | runs | CPU-min a run | CPU-min |
 |---|---|---|---|---|
-| remnull | dc | 70 (10 samples at 5 corners, 20 more at ss_cold) | 0.77 | 53.8 |
-| remnull | top | 5 corners, whole sweep and search | 5.8 | 29.0 |
-| remnull | top | 10 samples at tt, search only | 2.1 | 21.1 |
-| remnull | trim | 30 samples at tt | 0.62 | 18.6 |
-| remnull | loop | 5 | 1.3 | 6.5 |
-| remnull | cmpoffset | 10 samples at ff_cold | 0.54 | 5.4 |
-| remnull | settle | 5 | 0.28 | 1.4 |
-| remnull | powerup | 2 | 0.63 | 1.3 |
-| remnull | cmpcheck | 5 | 0.13 | 0.6 |
-| remnull | atest | 1 | 0.30 | 0.3 |
-| remnull | noise, cmpnoise | 1 and 5 | 0.2, 0.01 | 0.3 |
-| remnull | fault cmp_load_length (cmpcheck again) | 5 | 0.13 | 0.6 |
+| remnull | dc | 70 (10 samples at 5 corners, 20 more at ss_cold) | 1.04 | 72.5 |
+| remnull | top | 5 corners, whole sweep and search | 6.8 | 33.9 |
+| remnull | top | 10 samples at tt, search only | 2.4 | 24.4 |
+| remnull | trim | 30 samples at tt | 0.74 | 22.2 |
+| remnull | cmpoffset | 10 samples at ff_cold | 0.75 | 7.5 |
+| remnull | loop | 5 | 1.45 | 7.3 |
+| remnull | powerup | 2 | 0.93 | 1.9 |
+| remnull | settle | 5 | 0.30 | 1.5 |
+| remnull | cmpcheck | 5 | 0.18 | 0.9 |
+| remnull | fault cmp_load_length (cmpcheck again) | 5 | 0.18 | 0.9 |
+| remnull | atest | 1 | 0.40 | 0.4 |
+| remnull | noise, cmpnoise | 1 and 5 | 0.29, 0.02 | 0.4 |
 | buf | bufloop | 5 | 0.02 | 0.1 |
 | bias | biascopy | 5 | 0.01 | 0.05 |
 | buf, bias | drc, lvs, pex, layout fault | | | about 1 |
-| | total | | | 140 |
+| | simulation in all | | | 175 |
 
 ## Set-up
 
