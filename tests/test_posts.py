@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 import measure
-from conftest import ROOT
+from conftest import ROOT, run_post
 
 LSB = measure.LSB
 
@@ -22,19 +22,6 @@ def columns(path, names, data):
     header = " " + " ".join(f"{n:15s}" for n in names)
     rows = "\n".join(" " + " ".join(f"{x:.8e}" for x in row) for row in np.column_stack(data))
     path.write_text(header + "\n" + rows + "\n")
-
-
-def run_post(script, folder, env_extra=None):
-    env = dict(os.environ, SIGNOFF_DIR=str(folder))
-    env.update(env_extra or {})
-    result = subprocess.run([sys.executable, os.path.join(ROOT, "tb", script)], env=env,
-                            capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            figures[name.strip()] = float(value)
-    return result.returncode, figures, result.stderr
 
 
 def transfer(offset_codes=0.0, gain=1.0):

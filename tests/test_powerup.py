@@ -1,15 +1,12 @@
 """Tests of powerup_post.py on synthetic power-up waves."""
 
 import math
-import os
-import subprocess
-import sys
 
 import numpy as np
 import pytest
 
 import measure
-from conftest import ROOT
+from conftest import run_post
 
 LSB = measure.LSB
 RAMP = 10e-6
@@ -43,21 +40,9 @@ def write(folder, columns, timing=None, garble=False):
     (folder / "timing.txt").write_text(timing + "\n")
 
 
-def run_post(folder):
-    env = dict(os.environ, SIGNOFF_DIR=str(folder))
-    result = subprocess.run([sys.executable, os.path.join(ROOT, "tb", "powerup_post.py")], env=env,
-                            capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            figures[name.strip()] = float(value)
-    return result.returncode, figures, result.stderr
-
-
 def test_known_settling_and_decisions(tmp_path):
     write(tmp_path, wave())
-    code, figures, err = run_post(tmp_path)
+    code, figures, err = run_post("powerup_post.py", tmp_path)
     assert code == 0, err
     # 2 mV decays to 0.5 LSB in tau ln(2 mV / 0.5 LSB)
     assert figures["t_us"] == pytest.approx(0.1 * math.log(2e-3 / (0.5 * LSB)), rel=0.01)
@@ -67,14 +52,14 @@ def test_known_settling_and_decisions(tmp_path):
 
 def test_kick_from_below_settles_alike(tmp_path):
     write(tmp_path, wave(kick=-2e-3, tau=200e-9))
-    code, figures, err = run_post(tmp_path)
+    code, figures, err = run_post("powerup_post.py", tmp_path)
     assert code == 0, err
     assert figures["t_us"] == pytest.approx(0.2 * math.log(2e-3 / (0.5 * LSB)), rel=0.01)
 
 
 def test_vd_settled_during_the_ramp_gives_zero(tmp_path):
     write(tmp_path, wave(kick=0.0))
-    code, figures, err = run_post(tmp_path)
+    code, figures, err = run_post("powerup_post.py", tmp_path)
     assert code == 0, err
     assert figures["t_us"] == 0
 
@@ -85,7 +70,7 @@ def test_swapped_decisions_are_both_wrong(tmp_path):
     t = columns["time"]
     columns["q"] = np.where(t > 11.85e-6, SUPPLY, 0.0)
     write(tmp_path, columns)
-    code, figures, err = run_post(tmp_path)
+    code, figures, err = run_post("powerup_post.py", tmp_path)
     assert code == 0, err
     assert figures["wrong_decisions"] == 2
 
@@ -93,7 +78,7 @@ def test_swapped_decisions_are_both_wrong(tmp_path):
 @pytest.mark.parametrize("final", [-CODE_40, 2 * CODE_40, 0.5 * CODE_40])
 def test_vd_away_from_its_code_fails(tmp_path, final):
     write(tmp_path, wave(final=final))
-    code, figures, err = run_post(tmp_path)
+    code, figures, err = run_post("powerup_post.py", tmp_path)
     assert code != 0
     assert "not near code 40" in err
 
@@ -103,7 +88,7 @@ def test_vd_still_moving_fails(tmp_path):
     columns = wave(kick=0.0)
     columns["vd"] = columns["vd"] + 2e3 * np.clip(columns["time"] - RAMP, 0.0, None)
     write(tmp_path, columns)
-    code, figures, err = run_post(tmp_path)
+    code, figures, err = run_post("powerup_post.py", tmp_path)
     assert code != 0
     assert "not settled" in err
 
@@ -112,7 +97,7 @@ def test_supply_short_of_its_corner_fails(tmp_path):
     columns = wave()
     columns["supply_node"] = 0.9 * columns["supply_node"]
     write(tmp_path, columns)
-    code, figures, err = run_post(tmp_path)
+    code, figures, err = run_post("powerup_post.py", tmp_path)
     assert code != 0
     assert "VDD ends at" in err
 
@@ -120,20 +105,20 @@ def test_supply_short_of_its_corner_fails(tmp_path):
 def test_missing_wave_fails(tmp_path):
     write(tmp_path, wave())
     (tmp_path / "powerup.txt").unlink()
-    code, figures, err = run_post(tmp_path)
+    code, figures, err = run_post("powerup_post.py", tmp_path)
     assert code != 0
     assert figures == {}
 
 
 def test_garbled_wave_fails(tmp_path):
     write(tmp_path, wave(), garble=True)
-    code, figures, err = run_post(tmp_path)
+    code, figures, err = run_post("powerup_post.py", tmp_path)
     assert code != 0
     assert figures == {}
 
 
 def test_timing_without_code_fails(tmp_path):
     write(tmp_path, wave(), timing=f"tramp = {RAMP} tswap = {SWAP} tend = {END} supply = {SUPPLY}")
-    code, figures, err = run_post(tmp_path)
+    code, figures, err = run_post("powerup_post.py", tmp_path)
     assert code != 0
     assert "code" in err
