@@ -28,6 +28,14 @@ XCMP VDD VSS OUTP OUTN SWAP CMPCLK CMPQ NWC cmp
 XTMUX VDD VSS TEN TS0 TS1 T63 T0 VP VN ATEST tmux
 
 * estimated wire loads between the blocks
+* The bias lines run from the drawn bias cell to both buffers, the string and the comparator;
+* the cells' own wiring is in their extracted netlists
+CWPB PB VSS 60f
+CWPC PC VSS 60f
+CWNB NB VSS 40f
+CWNC NC VSS 40f
+CWNW NW VSS 40f
+CWNWC NWC VSS 20f
 CWOUTP OUTP VSS 50f
 CWOUTN OUTN VSS 50f
 CWVP VP VSS 20f

@@ -271,3 +271,9 @@ Wiring capacitance 1000 times too large
    INM to INP, where Magic's default gives 3.69 fF. Fix: the script keeps Magic's default
    extraction options.
 
+Bias-line wire loads dropped with the drawn cell
+   Removing the bias cell's estimated wire loads also removed the loads of the bias lines that
+   run between cells (PB, PC, NB, NC, NW, NWC to the buffers, the string and the comparator),
+   which no extraction covers. Fix: those six loads moved to cir/core.sp with the other wires
+   between blocks; settling at ss_hot 0.386 to 0.384 us, loop at ff_hot unchanged.
+
