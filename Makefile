@@ -10,7 +10,7 @@ C ?= tt
 S ?= 0
 SIMLOG := build/signoff/remnull.sim.top/spec/top/tt/post.log
 
-.PHONY: all rtl layout extract sim bench test pytest signoff pending crossed clean
+.PHONY: all rtl layout extract sim bench test pytest signoff pending crossed studies yield feedthrough clean
 
 all: rtl
 
@@ -73,6 +73,27 @@ crossed:
 	@echo "crossed: process against resistors and capacitors, sf and fs, at 1.6 and 1.95 V"
 	$(SIGNOFF) sim $(CROSSED) biascopy bufloop cmpcheck cmpoffset dc settle --schematic \
 	  --corner $(CROSSINGS) --at vdd=1.6,1.95 --samples 0 -j $(J) --out $(CROSSED_OUT)/crossed
+
+# the model over mismatch samples, outside CI (doc/yield.rst, doc/feedthrough.rst)
+STUDY_SAMPLES ?= 30
+STUDY_OUT := build/study
+
+studies: yield feedthrough
+
+# The model bench's rows at tt alone read as not measured at ss_cold and ff_cold, so sim's exit
+# status is not used: the study counts the samples whose block runs ended.
+$(STUDY_OUT)/done: rtl layout extract
+	rm -rf $(STUDY_OUT)
+	-$(SIGNOFF) sim $(CONFIG) model --corner tt,ss_cold,ff_cold --samples $(STUDY_SAMPLES) -j $(J) \
+	  --out $(STUDY_OUT)
+	touch $@
+
+yield: $(STUDY_OUT)/done
+	$(PYTHON) model/study.py yield $(STUDY_OUT)/spec/model --samples $(STUDY_SAMPLES) --rst doc/yield.rst
+
+feedthrough: $(STUDY_OUT)/done
+	$(PYTHON) model/study.py feedthrough $(STUDY_OUT)/spec/model --samples $(STUDY_SAMPLES) \
+	  --rst doc/feedthrough.rst
 
 clean:
 	rm -rf build spec
