@@ -192,3 +192,31 @@ are schematic runs of the project's benches through ``signoff sim`` unless a row
      - low
      - bufloop biases the buffer from the drawn, extracted bias cell.
      - ``bufloop`` rows buf_loop_gain and buf_phase_margin at every corner.
+   * - M1
+     - The model's yield study over 30 mismatch samples at tt, 2000 noisy searches each, puts
+       N 1.005 to 1.032 codes above Vd's zero crossing in 0.24 % of searches (3 of 30 dies).
+       Those dies have one pass's crossing within 0.12 LSB of a code, where the comparator's
+       0.05 LSB rms noise moves that pass by one code.
+     - low
+     - None: two searches quantised to whole codes bound N - c0 to (-1, 1] without noise, so
+       any noise at a code boundary can cross 1 code; the comparator noise is half the 0.1 LSB
+       of the plan's budget (R8). The trimmed residual of those searches stays within 0.38 mV.
+       The datasheet gives the null code's accuracy with this share.
+     - ``make yield`` (doc/yield.rst). The null_code rows are judged on transistors, where the
+       transient has no noise.
+   * - M2
+     - TEN is a register cleared through the TEST synchroniser, so the test mux stays on for up
+       to three clock periods after TEST falls, where the plan writes TEN = TEST and DONE.
+     - low
+     - None: the mux is on only after DONE, when no search runs, and TEST is synchronised for
+       every other output as well. The datasheet states the three periods.
+     - ``logic`` bench: the abort cases accept TEN within three clocks of TEST falling.
+   * - M3
+     - The reset test cannot show that an unknown input stays contained after reset: Icarus
+       takes the else branch of an if whose condition is unknown, so an unknown TEST leaves
+       every output known in simulation where gates would not.
+     - low
+     - None in the RTL. The test checks every output bit for X or Z during and after reset with
+       the inputs known, and with TEST, CODE and CMPQ unknown during reset; its file states the
+       limit.
+     - ``logic`` row logic_reset.

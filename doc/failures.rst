@@ -277,3 +277,32 @@ Bias-line wire loads dropped with the drawn cell
    which no extraction covers. Fix: those six loads moved to cir/core.sp with the other wires
    between blocks; settling at ss_hot 0.386 to 0.384 us, loop at ff_hot unchanged.
 
+
+Comparator noise of 11.7 LSB in a mismatch sample
+   The model's comparator block run first took the cmpnoise bench's .noise at balanced inputs,
+   which gave 0.05 LSB without mismatch and up to 11.7 LSB in a mismatch sample. Cause: a die's
+   offset of a few tenths of a millivolt drives the 96 dB preamplifier to its rails at balance,
+   so its small-signal gain collapses. Fix: tb/model_cmp.sp finds the trip point first and takes
+   .noise there (0.048 to 0.051 LSB over 30 samples at tt).
+
+Block runs that ignored temperature and supply
+   A first block run changed the input with alterparam and reset between operating points, and
+   every point came out at 27 C and the corner's supply. Cause: reset re-reads the circuit and
+   undoes alter and option temp. Fix: the inputs are voltage sources changed by alter, with no
+   reset.
+
+A bisection that always went one way
+   The comparator's trip point came out at the end of its range. Cause: in a .control section
+   ``<`` redirects output, so the comparison never ran. Fix: ``lt``. The noise plot then could
+   not be found by name, since plots are numbered on from the operating points before them; the
+   deck steps back to it with ``setplot previous``.
+
+The model bench hid the model
+   A bench script named tb/model.py stopped ``from model import remnull`` with a circular
+   import, since a script's folder comes first on Python's path. Fix: the script is
+   tb/model_fit.py.
+
+Ports buffered with delay cells
+   The flow's buffer_ports put sky130_fd_sc_hd__clkdlybuf4s15_1 on all 27 ports, CMPCLK
+   included, and Magic then found 54 licon.8a errors in the routed block. Fix: flow/config.mk
+   names sky130_fd_sc_hd__buf_2 for the ports.
