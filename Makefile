@@ -10,7 +10,7 @@ C ?= tt
 S ?= 0
 SIMLOG := build/signoff/remnull.sim.top/spec/top/tt/post.log
 
-.PHONY: all rtl layout extract sim bench test pytest signoff pending crossed studies yield feedthrough clean
+.PHONY: all rtl layout extract sim bench test pytest signoff pending crossed studies yield feedthrough datasheet clean
 
 all: rtl
 
@@ -74,6 +74,8 @@ crossed:
 	$(SIGNOFF) sim $(CROSSED) biascopy bufloop cmpcheck cmpoffset dc settle --schematic \
 	  --corner $(CROSSINGS) --at vdd=1.6,1.95 --samples 0 -j $(J) --out $(CROSSED_OUT)/crossed
 
+RUN_NAME ?= $(shell git rev-parse --short HEAD)
+
 # the model over mismatch samples, outside CI (doc/yield.rst, doc/feedthrough.rst)
 STUDY_SAMPLES ?= 30
 STUDY_OUT := build/study
@@ -89,11 +91,18 @@ $(STUDY_OUT)/done: rtl layout extract
 	touch $@
 
 yield: $(STUDY_OUT)/done
-	$(PYTHON) model/study.py yield $(STUDY_OUT)/spec/model --samples $(STUDY_SAMPLES) --rst doc/yield.rst
+	$(PYTHON) model/study.py yield $(STUDY_OUT)/spec/model --samples $(STUDY_SAMPLES) --rst doc/yield.rst \
+	  --name "on commit $(RUN_NAME)"
 
 feedthrough: $(STUDY_OUT)/done
 	$(PYTHON) model/study.py feedthrough $(STUDY_OUT)/spec/model --samples $(STUDY_SAMPLES) \
-	  --rst doc/feedthrough.rst
+	  --rst doc/feedthrough.rst --name "on commit $(RUN_NAME)"
+
+# the datasheet's curves and characteristics from the last sign-off run (needs matplotlib)
+RUN ?= build/signoff/remnull
+
+datasheet:
+	$(PYTHON) doc/datasheet.py $(RUN) --name "the sign-off run of commit $(RUN_NAME)"
 
 clean:
 	rm -rf build spec

@@ -10,7 +10,7 @@ Bias
 PMOS reference out of headroom at ss, -40 C
    The PMOS reference at W/L 10 and L 2 needed Vsg = 1.28 V at 10 uA, so PB sat at 0.32 V
    and PC at 0.10 V. The NMOS sink under PC went triode and the PMOS copies carried 7.9 uA
-   instead of 10 uA. Cause: pfet_01v8 has |Vth| near 1.15 V at ss, -40 C. Fix: W/L 100 at
+   instead of 10 uA. Cause: pfet_01v8 has \|Vth\| near 1.15 V at ss, -40 C. Fix: W/L 100 at
    L 1 (Vsg 1.1 V) and a 0.15 V drop from PB to PC, so PC stays near 0.29 V. The copies now
    carry 10.0 uA +/- 0.5 % at all five corners (bias operating-point deck).
 
