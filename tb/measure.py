@@ -1,6 +1,7 @@
 """measure: figures from ngspice output"""
 
 import math
+import os
 import re
 
 import numpy as np
@@ -11,6 +12,14 @@ CODES = 64
 
 class MeasureError(RuntimeError):
     """A figure that can't be measured from what the simulation wrote."""
+
+
+def environment(name):
+    """A setting that signoff gives a command bench."""
+    value = os.environ.get(name)
+    if not value:
+        raise MeasureError(f"{name} is not set: run this bench through signoff")
+    return value
 
 
 def read_table(path, name):

@@ -1,11 +1,11 @@
 * model_cmp: the comparator's trip point in both swap states, and its noise
 * The decision follows the sign of the static preamplifier's output when CLK rises, and the
-* StrongARM's own offset reaches the input divided by the preamplifier's 82 dB, so the trip
+* StrongARM's own offset reaches the input divided by the preamplifier's 82 to 96 dB, so the trip
 * point is found from operating points with CLK low: a bisection of INA - INB on the sign of
 * STAGE5A - STAGE5B, which falls when INA rises (five inverting stages). Q = 1 when the input
 * exceeds the trip point: INA - INB with SWAP low, INB - INA with SWAP high.
 * The noise is the cmpnoise bench's estimate, taken at the trip point with SWAP low: at balance
-* a die's offset of a few millivolts would saturate the preamplifier and void its gain.
+* a die's offset of a few tenths of a millivolt would saturate the preamplifier and void its gain.
 VDD VDD 0 {vdd}
 IREF 0 IBIAS 10u
 XBIAS VDD 0 IBIAS PB PC NB NC NW NWC bias

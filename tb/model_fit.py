@@ -15,13 +15,9 @@ import measure  # noqa: E402
 from model import remnull  # noqa: E402
 
 SWEEP_GUARD = 10e-9
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise measure.MeasureError(f"{name} is not set: run this bench through signoff")
-    return value
+# the comparator deck bisects its trip point within +/-10 mV in 18 steps (76 nV)
+TRIP_RANGE = 10e-3
+TRIP_STEP = 2 * TRIP_RANGE / 2 ** 18
 
 
 def body(path):
@@ -46,8 +42,8 @@ def write_deck(folder, name, title, text):
     path = os.path.join(folder, f"{name}_run.sp")
     with open(path, "w") as deck:
         deck.write(f"remnull model: {title}\n")
-        deck.write(f".include {environment('SIGNOFF_HEADER')}\n")
-        deck.write(f".include {environment('SIGNOFF_NETLIST')}\n")
+        deck.write(f".include {measure.environment('SIGNOFF_HEADER')}\n")
+        deck.write(f".include {measure.environment('SIGNOFF_NETLIST')}\n")
         deck.write(text)
         if ".end" not in text.split():
             deck.write(".end\n")
@@ -117,7 +113,13 @@ def read_buffers(path):
 
 
 def read_trip(path):
-    return (measure.read_scalar(path, "trip_swap0"), measure.read_scalar(path, "trip_swap1"))
+    """Trip points with SWAP low and high; one at the end of the bisection's range is unknown."""
+    trips = (measure.read_scalar(path, "trip_swap0"), measure.read_scalar(path, "trip_swap1"))
+    for swap, trip in enumerate(trips):
+        if abs(trip) > TRIP_RANGE - TRIP_STEP:
+            raise measure.MeasureError(f"{path}: the trip point with SWAP {'high' if swap else 'low'} "
+                                       f"ends the bisection at {1e3 * trip:+.3f} mV, its range's end")
+    return trips
 
 
 def fit(folder):
@@ -159,9 +161,9 @@ def save(folder, p, at):
 
 
 def main():
-    folder = environment("SIGNOFF_DIR")
-    corner = environment("SIGNOFF_CORNER")
-    at = remnull.point(environment("SIGNOFF_TEMP"), environment("SIGNOFF_VDD"))
+    folder = measure.environment("SIGNOFF_DIR")
+    corner = measure.environment("SIGNOFF_CORNER")
+    at = remnull.point(measure.environment("SIGNOFF_TEMP"), measure.environment("SIGNOFF_VDD"))
     p = fit(folder)
     save(folder, p, at)
 

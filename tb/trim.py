@@ -16,17 +16,10 @@ SUPPLIES = (1.6, 1.8, 1.95)
 TEMPERATURES = (-40, 27, 105)
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise measure.MeasureError(f"{name} is not set: run this bench through signoff")
-    return value
-
-
 def write_deck(folder):
     parts = [
-        environment("SIGNOFF_HEADER"),
-        environment("SIGNOFF_NETLIST"),
+        measure.environment("SIGNOFF_HEADER"),
+        measure.environment("SIGNOFF_NETLIST"),
         os.path.join(ROOT, "tb", "fixture.sp"),
         os.path.join(ROOT, "tb", "static.sp"),
         os.path.join(ROOT, "cir", "core.sp"),
@@ -91,7 +84,7 @@ def residual(folder):
 
 
 def main():
-    folder = environment("SIGNOFF_DIR")
+    folder = measure.environment("SIGNOFF_DIR")
     simulate(folder, write_deck(folder))
     crossing, worst = residual(folder)
     print(f"trim: zero crossing at code {crossing:.3f} at 27 C, 1.8 V")

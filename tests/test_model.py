@@ -176,3 +176,15 @@ def test_model_error_is_the_worst_code_in_either_order():
     assert model_fit.model_error(reference, other) == pytest.approx(0.2)
     with pytest.raises(measure.MeasureError):
         model_fit.model_error(reference[:63], reference[:63])
+
+
+def test_trip_point_at_the_bisections_end_fails(tmp_path):
+    log = tmp_path / "cmp.log"
+    log.write_text("trip_swap0 = -4.2e-4\ntrip_swap1 = 3.1e-4\n")
+    assert model_fit.read_trip(str(log)) == pytest.approx((-4.2e-4, 3.1e-4))
+    log.write_text("trip_swap0 = 0.00999996\ntrip_swap1 = 3.1e-4\n")
+    with pytest.raises(measure.MeasureError):
+        model_fit.read_trip(str(log))
+    log.write_text("trip_swap0 = 1e-6\ntrip_swap1 = -0.00999996\n")
+    with pytest.raises(measure.MeasureError):
+        model_fit.read_trip(str(log))
