@@ -21,23 +21,31 @@ build/rtl/seq_cosim.vvp: rtl/seq.sv rtl/seq_cosim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
 
-# buf and bias drawn from layers: build/gds/buf.gds, build/gds/bias.gds
-layout:
-	$(PYTHON) layout/draw.py
+# drawn cells, one klayout.db script each: build/gds/CELL.gds
+CELLS := $(sort $(basename $(notdir $(filter-out layout/devices.py,$(wildcard layout/*.py)))))
+GDS := $(CELLS:%=build/gds/%.gds)
+EXTRACTED := $(CELLS:%=build/extracted_merged/%.spice)
 
-# buf and bias extracted by Magic with identical fingers merged: build/extracted_merged/
+layout: $(GDS)
+
+build/gds/%.gds: layout/%.py layout/devices.py
+	$(PYTHON) layout/$*.py
+
+# their extraction by Magic with identical fingers merged: build/extracted_merged/CELL.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-extract: layout
-	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl < /dev/null
+extract: $(EXTRACTED)
+
+build/extracted_merged/%.spice: build/gds/%.gds layout/extract.tcl cir/%.sp
+	CELLS=$* $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl < /dev/null
 
 # whole circuit at typical: Vd at every code and the null code
-sim: rtl
+sim: rtl extract
 	$(SIGNOFF) sim $(CONFIG) top --corner tt --samples 0
 	@grep -E '^(code|null search)' $(SIMLOG)
 
 # one bench at one corner: make bench B=dc C=ss_cold (S=10 for mismatch samples)
-bench: rtl
+bench: rtl extract
 	$(SIGNOFF) sim $(CONFIG) $(B) --corner $(C) --samples $(S)
 
 # what CI runs

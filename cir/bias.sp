@@ -44,8 +44,11 @@ XRW6 RW5 RW6 VSS sky130_fd_pr__res_high_po w=0.35 l=12.25
 XRW7 RW6 RW7 VSS sky130_fd_pr__res_high_po w=0.35 l=12.25
 XRW8 RW7 RW8 VSS sky130_fd_pr__res_high_po w=0.35 l=12.25
 XRW9 RW8 NW VSS sky130_fd_pr__res_high_po w=0.35 l=12.25
-XMN4C NW NC N4 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN4 N4 NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Half the reference is drawn as two of its 8/2 devices in series, not as one 4/2: the narrower
+* finger carried 9 % less than half at tt and 12 % less at ss -40 C; the stack is 5 % to 7 % low
+XMN4C NW NC N4 VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN4A N4 NB N4L VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMN4B N4L NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * comparator well bias, apart so that its junction current at a decision stays off NW
 * RWC matches RW strip for strip
@@ -58,7 +61,8 @@ XRWC6 RWC5 RWC6 VSS sky130_fd_pr__res_high_po w=0.35 l=12.25
 XRWC7 RWC6 RWC7 VSS sky130_fd_pr__res_high_po w=0.35 l=12.25
 XRWC8 RWC7 RWC8 VSS sky130_fd_pr__res_high_po w=0.35 l=12.25
 XRWC9 RWC8 NWC VSS sky130_fd_pr__res_high_po w=0.35 l=12.25
-XMN5C NWC NC N5 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN5 N5 NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN5C NWC NC N5 VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN5A N5 NB N5L VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMN5B N5L NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 .ends bias

@@ -61,7 +61,9 @@ XCC ZERO OUT sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 * well decoupling
 * Decouple NW, which is fed through 110 kohm. An input step pumps it through the pair's
 * gate and source capacitance, and its recovery pulls INP through the string's 20 kohm
-* (without it, a 9.84 mV step took 0.66 us to settle to 78 uV at 1.6 V, -40 C)
-XCW NW VDD sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+* (without it, a 9.84 mV step took 0.66 us to settle to 78 uV at 1.6 V, -40 C). It returns to
+* VSS, not VDD: tied to VDD it carried supply ripple onto NW and through the pair's well into
+* VP and VN, and Vd at code 63 rejected VDD by only 40 dB at 10 MHz, ss -40 C (50 dB to VSS)
+XCW NW VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 .ends buf

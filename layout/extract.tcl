@@ -1,10 +1,15 @@
-# remnull extraction: buf and bias, fingers merged
+# remnull extraction: drawn cells, fingers merged
 
-# Run by make extract from the project's root, in Magic with the kit's magicrc. It writes
-# build/extracted_merged/CELL.spice: Magic's devices and wiring capacitance, no resistance,
-# and each set of identical parallel MOSFET fingers as one device with m and mult.
+# Run by make extract from the project's root, in Magic with the kit's magicrc, for the cells
+# named in the environment's CELLS. It writes build/extracted_merged/CELL.spice: Magic's devices
+# and wiring capacitance, no resistance, and each set of identical parallel MOSFET fingers as one
+# device with m and mult.
 
-set cells {buf bias}
+if {![info exists ::env(CELLS)] || [llength $::env(CELLS)] == 0} {
+    puts stderr "extract: name the cells to extract in CELLS"
+    exit 1
+}
+set cells $::env(CELLS)
 set root [pwd]
 set out_dir [file join $root build extracted_merged]
 
@@ -129,8 +134,11 @@ proc merge_cell {root cell flat_path out_path} {
             if {![string match sky130_fd_pr__* $model] || [llength $nodes] < 2} {
                 fail "$flat_path: unknown device: $line"
             }
-            # Drop fully shorted dummies
-            if {[llength [lsort -unique $nodes]] == 1} {
+            # Drop shorted dummies
+            # A dummy whose drain, gate and source are one net carries no current. Magic gives it
+            # the junction of the strip that it shares with the first real finger as well, which
+            # counted the buffer pair's TAIL junction twice (428 against 212.6 um2 drawn).
+            if {[llength [lsort -unique [lrange $nodes 0 2]]] == 1} {
                 incr shorted
                 continue
             }

@@ -12,10 +12,10 @@ remnull cmpcheck: comparator decisions from the buffers, and well current
 * with SWAP high. SWAP changes 50 ns after CLK falls. Q is read 100 ns after CLK falls, as the
 * sequencer does, and each decision's Q is echoed. Prints wrong_decisions and well_na, the mean
 * current into the comparator's well over the CLK-high windows, from the bias cell's NWC.
-* maxstep is the transient's largest step, 5 ns as in the top bench; --at maxstep=0.1n reruns it
+* maxstep is the transient's largest step, 20 ns as in the top bench; --at maxstep=0.1n reruns it
 * finer to show that no decision depends on the step.
 .options bypass=0 klu
-.param maxstep=5n
+.param maxstep=20n
 .csparam maxstep={maxstep}
 .param d0=30u d1=-30u d2=-30u d3=30u d4=20m d5=-20m d6=20m d7=-20m d8=30u d9=20m d10=-30u
 + d11=-20m d12=30u d13=-6.2m d14=39u d15=-6.2m d16=39u

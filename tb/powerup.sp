@@ -5,14 +5,16 @@ remnull powerup: the core coming up from no supply
 * with it. After the ramp the comparator decides twice, each with CLK high for 100 ns and Q read
 * 100 ns after CLK falls: 0.8 us after the ramp's end with SWAP low (Q = 1 expected), and 1 us
 * later with SWAP high (Q = 0). SWAP rises at tswap, after Vd's settling window, because the swap
-* switch kicks Vd by about 1.6 LSB for 0.2 us. powerup_post.py prints t_us, the time from the
-* ramp's end until Vd stays within 0.5 LSB of its value at tswap, vd_mv, that value, and
-* wrong_decisions, of the two decisions.
+* switch kicks Vd by about 1.6 LSB for 0.2 us. A second transient in the same run starts from
+* an operating point at the corner's VDD with the same code, and its Vd is the reference that
+* the powered-up Vd must reach. powerup_post.py prints t_us, the time from the ramp's end until
+* Vd stays within 0.5 LSB of its value at tswap, vd_mv, that value, level_err_lsb, its distance
+* from the reference, and wrong_decisions, of the two decisions.
 .options bypass=0 klu
 .include $ROOT/tb/fixture.sp
 .include $ROOT/cir/core.sp
-.param tramp=10u tswap={tramp+1.5u} tend={tramp+2.1u} tedge=1n
-.csparam tramp={tramp} tswap={tswap} tend={tend} supply={vdd}
+.param tramp=10u tswap={tramp+1.5u} tend={tramp+2.1u} tedge=1n tref=1u
+.csparam tramp={tramp} tswap={tswap} tend={tend} supply={vdd} tref={tref}
 
 * code bits: 40 = 101000
 VB0 B0SRC 0 0
@@ -62,5 +64,15 @@ let nwc = v(xcore.nwc)
 let pb = v(xcore.pb)
 let nb = v(xcore.nb)
 wrdata powerup.txt vd q supply_node nw nwc pb nb
+
+* start again from an operating point at full supply, code 40 held
+alter @vdd[pwl] = [ 0 $&supply 1 $&supply ]
+alter @vb3[pwl] = [ 0 $&supply 1 $&supply ]
+alter @vb5[pwl] = [ 0 $&supply 1 $&supply ]
+echo "reference from an operating point at $&supply V, held $&tref s"
+tran 10n $&tref 0 5n
+linearize
+let vd = v(outp) - v(outn)
+wrdata reference.txt vd
 .endc
 .end

@@ -8,9 +8,6 @@ import measure  # noqa: E402
 
 BAND = 0.5 * measure.LSB
 GUARD = 10e-9
-# The LSB moves from 0.82 to 1.24 times nominal over the corners (poly sheet and temperature);
-# a final Vd further than this from the code's nominal value is a circuit that came up wrong.
-SPREAD = 0.3
 # decisions: CLK rises 0.8 us and 1.8 us after the ramp, Q is read 100 ns after CLK falls
 DECISIONS = ((1.0e-6, False), (2.0e-6, True))
 WELL_BAND = 10e-3
@@ -63,9 +60,15 @@ def main():
         level = float(measure.sample(t, measure.column(wave, "supply_node"), since)[0])
         print(f"powerup: Vd within 0.5 LSB from {since * 1e6:.3f} us into the ramp on, "
               f"at VDD {level:.3f} V")
-    if abs(final / nominal - 1.0) > SPREAD:
-        raise measure.MeasureError(f"Vd settles at {final * 1e3:.4f} mV, not near code {code}'s "
-                                   f"{nominal * 1e3:.4f} mV")
+
+    # compare with the same code from an operating point
+    reference_wave = measure.read_columns(os.path.join(folder, "reference.txt"))
+    reference_t = measure.column(reference_wave, "time")
+    reference = float(measure.sample(reference_t, measure.column(reference_wave, "vd"),
+                                     reference_t[-1])[0])
+    level_error = (final - reference) / measure.LSB
+    print(f"powerup: Vd from an operating point {reference * 1e3:.4f} mV, the powered-up Vd "
+          f"{level_error:+.4f} LSB from it")
 
     # count the decisions that disagree with the code
     threshold = times["supply"] / 2
@@ -80,6 +83,7 @@ def main():
 
     print(measure.figure("t_us", 1e6 * settled))
     print(measure.figure("vd_mv", 1e3 * final))
+    print(measure.figure("level_err_lsb", abs(level_error)))
     print(measure.figure("wrong_decisions", wrong))
 
 

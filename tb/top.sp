@@ -7,17 +7,19 @@ remnull top: whole circuit with the sequencer in d_cosim
 * the two searches tried, each read just before its decision.
 * Device bypass is off, since with it ngspice skips a weak-inversion pair whose gate moved by
 * less than about 50 uV and comparator inputs under 10 uV resolve wrongly. The step is held to
-* 5 ns, the step at which the comparator's decisions are checked (cmpcheck). KLU solves the
-* matrix about twice as fast as the default solver, with the same result.
+* 20 ns, at which cmpcheck's decisions are the same as at 5 ns at every corner; the run then
+* takes about 11,000 time points instead of 17,000. KLU solves the matrix about twice as fast as
+* the default solver, with the same result.
 .options bypass=0 klu
 .include $ROOT/tb/fixture.sp
 .include $ROOT/cir/core.sp
 
 * Codes change on the clock's falling edges, half a period before the register takes them.
 * Each code is read 0.39 us after B changes, once its step has settled to under 0.02 LSB.
-.param dwell=0.45u tedge=1n treset=0.3u ttest=1u
+.param dwell=0.45u tedge=1n treset=0.3u ttest=1u maxstep=20n
 .param tdrop={ttest+16.4u} tsweep={tdrop+1u} tquiet={tsweep+64*dwell}
 .param tend={MC_MM_SWITCH > 0.5 ? tdrop : tquiet+0.6u}
+.csparam maxstep={maxstep}
 .csparam dwell={dwell} tsweep={tsweep} tquiet={tquiet} ttest={ttest} tdrop={tdrop} tend={tend}
 .csparam supply={vdd} sweep={MC_MM_SWITCH > 0.5 ? 0 : 1}
 
@@ -26,10 +28,11 @@ remnull top: whole circuit with the sequencer in d_cosim
 * through the pin's resistance: the bridge turns it into the same edges, rising at 50 ns past
 * each 100 ns, without the breakpoints of a pulse source, which cost about 30 time points an
 * edge (600 edges a run). A logic clock (d_osc) was as cheap, but Icarus then saw time step back
-* by a fraction of a nanosecond after a rejected analog step, which voids the run.
+* by a fraction of a nanosecond after a rejected analog step, which voids the run. The pin has no
+* capacitor: the sine across one would set about 38 time points a period for its own accuracy,
+* and the bridge, the only load, draws nothing.
 VCLK CLKSRC 0 sin({vdd/2} {vdd/2} 10meg 0 0 180)
 RCLK CLKSRC CLK 1k
-CCLK CLK 0 1p
 
 * reset, test and code pins: real edges through the driver's resistance and the wiring
 VRST RSTSRC 0 pwl(0 0 {treset} 0 {treset+tedge} {vdd})
@@ -89,7 +92,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 echo "dwell = $&dwell tsweep = $&tsweep tquiet = $&tquiet ttest = $&ttest tdrop = $&tdrop tend = $&tend supply = $&supply sweep = $&sweep" > timing.txt
-tran 10n $&tend 0 5n
+tran 10n $&tend 0 $&maxstep
 linearize
 let vd = v(outp) - v(outn)
 let supply_current = -i(vdd)

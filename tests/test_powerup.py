@@ -28,7 +28,14 @@ def wave(final=CODE_40, kick=2e-3, tau=100e-9, q_high=(10.85e-6, 11.85e-6)):
             "nwc": supply - 0.55, "pb": supply - 1.0, "nb": np.full_like(t, 0.69)}
 
 
-def write(folder, columns, timing=None, garble=False):
+def write_reference(folder, level=CODE_40):
+    """The second transient's Vd, held at level from an operating point."""
+    t = np.arange(0.0, 1e-6 + 1e-12, 5e-9)
+    rows = [f" {x:.10e} {level:.10e}" for x in t]
+    (folder / "reference.txt").write_text(" time            vd\n" + "\n".join(rows) + "\n")
+
+
+def write(folder, columns, timing=None, garble=False, reference=CODE_40):
     header = " " + " ".join(f"{name:15s}" for name in NAMES)
     data = np.column_stack([columns[name] for name in NAMES])
     rows = [" " + " ".join(f"{x:.10e}" for x in row) for row in data]
@@ -38,6 +45,8 @@ def write(folder, columns, timing=None, garble=False):
     if timing is None:
         timing = f"tramp = {RAMP} tswap = {SWAP} tend = {END} supply = {SUPPLY} code = 40"
     (folder / "timing.txt").write_text(timing + "\n")
+    if reference is not None:
+        write_reference(folder, reference)
 
 
 def test_known_settling_and_decisions(tmp_path):
@@ -47,6 +56,7 @@ def test_known_settling_and_decisions(tmp_path):
     # 2 mV decays to 0.5 LSB in tau ln(2 mV / 0.5 LSB)
     assert figures["t_us"] == pytest.approx(0.1 * math.log(2e-3 / (0.5 * LSB)), rel=0.01)
     assert figures["vd_mv"] == pytest.approx(1e3 * CODE_40, rel=1e-4)
+    assert figures["level_err_lsb"] == pytest.approx(0.0, abs=1e-4)
     assert figures["wrong_decisions"] == 0
 
 
@@ -75,12 +85,26 @@ def test_swapped_decisions_are_both_wrong(tmp_path):
     assert figures["wrong_decisions"] == 2
 
 
-@pytest.mark.parametrize("final", [-CODE_40, 2 * CODE_40, 0.5 * CODE_40])
-def test_vd_away_from_its_code_fails(tmp_path, final):
-    write(tmp_path, wave(final=final))
+# a part that comes up 0.7 LSB off, either way, and one that comes up right at another corner's
+# LSB (the reference moves with it)
+@pytest.mark.parametrize("final, reference, error", [
+    (CODE_40 + 0.7 * LSB, CODE_40, 0.7),
+    (CODE_40 - 0.7 * LSB, CODE_40, 0.7),
+    (-CODE_40, CODE_40, 17.0),
+    (1.2 * CODE_40, 1.2 * CODE_40, 0.0),
+])
+def test_level_error_against_the_reference(tmp_path, final, reference, error):
+    write(tmp_path, wave(final=final), reference=reference)
+    code, figures, err = run_post("powerup_post.py", tmp_path)
+    assert code == 0, err
+    assert figures["level_err_lsb"] == pytest.approx(error, abs=1e-3)
+
+
+def test_missing_reference_fails(tmp_path):
+    write(tmp_path, wave(), reference=None)
     code, figures, err = run_post("powerup_post.py", tmp_path)
     assert code != 0
-    assert "not near code 40" in err
+    assert "reference.txt" in err
 
 
 def test_vd_still_moving_fails(tmp_path):

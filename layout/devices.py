@@ -1,4 +1,4 @@
-# remnull layout: buf and bias
+# remnull layout: shared device drawing
 
 import os
 import sys
@@ -377,228 +377,6 @@ def mim(sheet, x0, y0, width, length):
     sheet.cuts("via3", x0 + 0.285, y0 + 0.285, x0 + width - 0.285, y0 + length - 0.285, 0.2, 0.2)
 
 
-def draw_bias():
-    sheet = Sheet("bias")
-
-    # draw the NMOS row
-    # The mirror is drawn in single fingers as wide as its copies elsewhere: this kit's model
-    # gives a 2 um finger 17 % less current per um than an 8 um one. The reference shares its
-    # source with its main copy; the cascodes follow on the same tracks, which join them
-    print("bias: NMOS row")
-    mirror = [(8, ["N3", gate("N3B", "top"), "VSS"]),
-              (8, ["N2", gate("NB", "bot"), "VSS", gate("NB", "bot"), "N1"]),
-              (4, ["N4", gate("NB", "bot"), "VSS", gate("NB", "bot"), "N5"])]
-    cascodes = [(4, ["N1", gate("IBIAS", "top"), "NB"]),
-                (4, ["N2", gate("IBIAS", "top"), "PC"]),
-                (4, ["N3", gate("NC", "bot"), "N3B"]),
-                (2, ["N4", gate("NC", "bot"), "NW"]),
-                (2, ["N5", gate("NC", "bot"), "NWC"])]
-    top = ["N1", "N2", "N3", "N4", "N5", "IBIAS", "N3B"]
-    bottom = ["NB", "VSS", "PC", "NW", "NWC", "NC"]
-    y0 = row_origin(0, bottom)
-    x0 = -(row_width(mirror, 2) + row_width(cascodes, 1) + 4.6) / 2
-    rows = [mos_row(sheet, "n", x0, y0, 8, 2, mirror, top, bottom, ring="VSS")]
-    x0 = rows[-1]["box"][2] + 2.5
-    rows.append(mos_row(sheet, "n", x0, y0, 8, 1, cascodes, top, bottom, ring="VSS"))
-
-    # draw the resistor strips, RN against RN3 in common centroid, a dummy at each end
-    print("bias: resistor strips")
-    dummy = [(12.25, "VSS", "VSS")]
-    strips = (dummy + series("RWC", 9, 12.25, "NWC", "VDD")
-              + series("RN", 2, 12.465, "IBIAS", "NB")[:1]
-              + series("RN3", 2, 12.465, "NC", "N3B")
-              + series("RN", 2, 12.465, "IBIAS", "NB")[1:]
-              + [(15.1, "PC", "PB")]
-              + series("RW", 9, 12.25, "NW", "VDD") + dummy)
-    bottom = ["VSS", "IBIAS", "NB", "NC", "N3B", "PC", "NW", "NWC"]
-    x0 = -(len(strips) * 0.65 - 0.3) / 2
-    y0 = resistor_origin(rows[-1]["top"] + 1.5, bottom)
-    rows.append(resistor_array(sheet, x0, y0, 0.35, 0.3, strips,
-                               top=["RN_1", "PB", "VDD", "VSS"], bottom=bottom))
-
-    # draw the PMOS row
-    # MP2 and MP3 go pair by pair in common centroid, in 25 um fingers: the widest that keep
-    # every diffusion within 15 um of a tap. The cascodes follow on the same tracks
-    print("bias: PMOS row")
-    sources = {"MP2": ("P2", "PB", "bot"), "MP3": ("P3", "PB", "bot")}
-    mirror = with_dummies(pairs(["MP2", "MP3", "MP3", "MP2"], sources, "VDD"), "VDD", "top")
-    cascodes = [["P2", gate("PC", "bot"), "PB", gate("PC", "bot"), "P2"],
-                ["P3", gate("PC", "bot"), "NC", gate("PC", "bot"), "P3"]]
-    top = ["P2", "P3", "VDD"]
-    bottom = ["PB", "PC", "NC"]
-    y0 = row_origin(rows[-1]["top"] + 1.5, bottom)
-    x0 = -(row_width([mirror], 1) + row_width(cascodes, 0.5) + 4.6) / 2
-    rows.append(mos_row(sheet, "p", x0, y0, 25, 1, [mirror], top, bottom, ring="VDD"))
-    x0 = rows[-1]["box"][2] + 2.5
-    rows.append(mos_row(sheet, "p", x0, y0, 25, 0.5, cascodes, top, bottom, ring="VDD"))
-
-    # lay the supply rails and join every net's tracks by its column
-    print("bias: wiring")
-    left = min(row["x"][0] for row in rows) - 2.0
-    right = max(row["x"][1] for row in rows) + 2.0
-    vss_rail, vdd_rail = -1.5, rows[-1]["top"] + 1.5
-    sheet.box("m3", left, vss_rail - 1.0, right, vss_rail + 1.0)
-    sheet.box("m3", left, vdd_rail - 1.0, right, vdd_rail + 1.0)
-    nets = ["VSS", "NWC", "IBIAS", "NB", "N3B", "NC", "PC", "PB", "NW", "VDD"]
-    columns = {net: k - 4.5 for k, net in enumerate(nets)}
-    extent = sheet.wire(columns, [("VSS", vss_rail), ("VDD", vdd_rail)])
-
-    # label the ports
-    sheet.label("VSS", left + 1.0, vss_rail)
-    sheet.label("VDD", left + 1.0, vdd_rail)
-    for net in ["IBIAS", "PB", "PC", "NB", "NC", "NW", "NWC"]:
-        low, high = extent[net]
-        sheet.label(net, columns[net], (low + high) / 2)
-    return sheet
-
-
-def draw_buf():
-    sheet = Sheet("buf")
-    rows = []
-
-    # draw the degeneration resistors, DEGM's chain split round DEGP's
-    print("buf: degeneration resistors")
-    length = 24.825
-    dummy = [(length, "VSS", "VSS")]
-    strips = (dummy + [(length, "DEGM_1", "DEGM"), (length, "DEGM_1", "DEGM_2")]
-              + [(length, "DEGP_1", "DEGP"), (length, "DEGP_1", "DEGP_2"),
-                 (length, "DEGP_3", "DEGP_2"), (length, "DEGP_3", "VSS")]
-              + [(length, "DEGM_3", "DEGM_2"), (length, "DEGM_3", "VSS")] + dummy)
-    x0 = -(len(strips) * 2.3 - 0.3) / 2
-    rows.append(resistor_array(sheet, x0, resistor_origin(0.5, ["VSS"]), 2.0, 0.3, strips,
-                               top=["DEGM", "DEGP", "DEGM_2", "VSS"], bottom=["VSS"]))
-
-    # draw the sink mirror, XSINKP's two fingers between XSINKM's sharing its source
-    print("buf: sink mirror")
-    sinks = [(7.5, ["DEGM", gate("MIR", "top"), "FOLDM"]),
-             (7.5, ["FOLDP", gate("MIR", "top"), "DEGP", gate("MIR", "top"), "FOLDP"]),
-             (7.5, ["FOLDM", gate("MIR", "top"), "DEGM"])]
-    bottom = ["DEGM", "DEGP", "VSS"]
-    rows.append(mos_row(sheet, "n", -row_width(sinks, 5) / 2,
-                        row_origin(rows[-1]["top"] + 1.5, bottom), 7.5, 5, sinks,
-                        top=["MIR", "FOLDM", "FOLDP"], bottom=bottom, ring="VSS"))
-
-    # draw the folding cascodes as mirror images
-    print("buf: folding cascodes")
-    cascodes = [["FOLDM", gate("NC", "top"), "MIR"], ["STG1", gate("NC", "top"), "FOLDP"]]
-    bottom = ["MIR", "STG1", "VSS"]
-    rows.append(mos_row(sheet, "n", -row_width(cascodes, 1) / 2,
-                        row_origin(rows[-1]["top"] + 1.0, bottom), 20, 1, cascodes,
-                        top=["NC", "FOLDM", "FOLDP"], bottom=bottom, ring="VSS"))
-
-    # draw the input pair on its own well, pair by pair in ABBA order
-    print("buf: input pair")
-    devices = {"P": ("FOLDP", "INP", "top"), "M": ("FOLDM", "INM", "bot")}
-    row = with_dummies(pairs(["P", "M", "M", "P"] * 6, devices, "TAIL"), "TAIL", "top")
-    bottom = ["INM", "FOLDM", "FOLDP"]
-    rows.append(mos_row(sheet, "p", -row_width([row], 0.63) / 2,
-                        row_origin(rows[-1]["top"] + 1.5, bottom), 26.25, 0.63, [row],
-                        top=["INP", "TAIL", "NW"], bottom=bottom, ring="NW"))
-
-    # draw the tail between the source cascodes
-    print("buf: tail and source cascodes")
-    middle = [(10, ["TOPM", gate("PC", "bot"), "MIR"], 0.5),
-              (25, ["VDD", gate("PB", "top"), "TAIL", gate("PB", "top"), "VDD",
-                    gate("PB", "top"), "TAIL", gate("PB", "top"), "VDD"], 1),
-              (10, ["STG1", gate("PC", "bot"), "TOPP"], 0.5)]
-    bottom = ["PC", "TAIL", "MIR", "STG1"]
-    rows.append(mos_row(sheet, "p", -row_width(middle, 1) / 2,
-                        row_origin(rows[-1]["top"] + 1.5, bottom), 25, 1, middle,
-                        top=["PB", "VDD", "TOPM", "TOPP"], bottom=bottom, ring="VDD"))
-
-    # draw the folding sources in two rows, ABBA over BAAB
-    print("buf: folding sources")
-    devices = {"M": ("TOPM", "PB", "bot"), "P": ("TOPP", "PB", "bot")}
-    for order in (["M", "P", "P", "M"], ["P", "M", "M", "P"]):
-        row = with_dummies(pairs(order, devices, "VDD"), "VDD", "top")
-        bottom = ["PB", "TOPM", "TOPP"]
-        rows.append(mos_row(sheet, "p", -row_width([row], 4) / 2,
-                            row_origin(rows[-1]["top"] + 1.0, bottom), 16.25, 4, [row],
-                            top=["VDD"], bottom=bottom, ring="VDD"))
-    core_right = max(row["box"][2] for row in rows[1:])
-    core_top = rows[-1]["top"]
-
-    # draw the second stage beside the core: zero resistor, driver, loads
-    # Its tracks are kept apart from the core's, which join other columns
-    print("buf: second stage")
-    sheet.stack = "/side"
-    band = core_right + 1.5
-    out_column = band + 8
-    side_left = out_column + 2.0
-    strips = [(18, "VSS", "VSS"), (18, "STG1", "ZERO"), (18, "VSS", "VSS")]
-    side = [resistor_array(sheet, side_left + 2, resistor_origin(0.5, ["STG1", "VSS"]), 1.0,
-                           0.3, strips, top=["ZERO", "VSS"], bottom=["STG1", "VSS"])]
-    driver = [(15, ["VSS", gate("STG1", "top"), "OUT", gate("STG1", "top"), "VSS",
-                    gate("STG1", "top"), "OUT", gate("STG1", "top"), "VSS"])]
-    side.append(mos_row(sheet, "n", side_left + 1.5, row_origin(side[-1]["top"] + 1.5, ["VSS"]),
-                        15, 1, driver, top=["STG1", "OUT"], bottom=["VSS"], ring="VSS"))
-    row = pairs(["C"] * 15, {"C": ("OUT", "PC", "bot")}, "TOPL")
-    bottom = ["PC", "OUT"]
-    side.append(mos_row(sheet, "p", side_left + 1.5, row_origin(side[-1]["top"] + 1.5, bottom),
-                        25, 0.5, [row], top=["TOPL", "VDD"], bottom=bottom, ring="VDD"))
-    for load in ("XLOADB", "XLOADA"):
-        print(f"buf: {load}")
-        row = with_dummies(pairs(["L"] * 15, {"L": ("TOPL", "PB", "bot")}, "VDD"), "VDD", "top")
-        bottom = ["PB", "TOPL"]
-        side.append(mos_row(sheet, "p", side_left + 1.5,
-                            row_origin(side[-1]["top"] + 1.0, bottom), 25, 1, [row],
-                            top=["VDD"], bottom=bottom, ring="VDD"))
-    sheet.stack = ""
-
-    # draw the well decoupling under the VDD rail and the Miller capacitor below it
-    # Both lie over the loads, which use no third metal. The Miller capacitor's bottom plate
-    # reaches left to the OUT column
-    print("buf: MIM capacitors")
-    vdd_rail = max(core_top, side[-1]["top"]) + 1.5
-    well_cap = (side_left, vdd_rail - 1.2 - 32)
-    miller = (side_left, well_cap[1] - 2.4 - 50)
-    mim(sheet, *well_cap, 32, 32)
-    sheet.box("m3", well_cap[0] - 0.2, well_cap[1] + 32, well_cap[0] + 32.2, vdd_rail)
-    mim(sheet, *miller, 50, 50)
-    sheet.box("m3", out_column - 0.2, miller[1] - 0.2, miller[0], miller[1] + 50.2)
-
-    # lay the supply rails, the columns, and the straps from the core to the second stage
-    print("buf: wiring")
-    left = min(row["x"][0] for row in rows) - 4.0
-    right = miller[0] + 52
-    vss_rail = -1.5
-    sheet.box("m3", left, vss_rail - 1.0, right, vss_rail + 1.0)
-    sheet.box("m3", left, vdd_rail - 1.0, right, vdd_rail + 1.0)
-    core = ["DEGM", "FOLDM", "TOPM", "MIR", "INM", "VSS", "TAIL", "PB", "PC", "NC", "NW", "VDD",
-            "INP", "STG1", "TOPP", "FOLDP", "DEGP"]
-    columns = {net: k - 8 for k, net in enumerate(core)}
-    for k, net in enumerate(["PB", "PC", "STG1", "ZERO", "VSS", "VDD", "TOPL"]):
-        columns[net + "/side"] = band + k
-    columns["OUT/side"] = out_column
-    straps = {"PB": core_top - 2.0, "PC": core_top - 3.0, "STG1": core_top - 4.0}
-    zero_strap = miller[1] + 25
-    well_strap = well_cap[1] + 16
-    reaches = [("VSS", vss_rail), ("VDD", vdd_rail), ("VSS/side", vss_rail),
-               ("VDD/side", vdd_rail), ("ZERO/side", zero_strap), ("NW", well_strap),
-               ("OUT/side", miller[1] + 25)]
-    for net, y in straps.items():
-        reaches += [(net, y), (net + "/side", y)]
-    extent = sheet.wire(columns, reaches)
-    for net, y in straps.items():
-        sheet.strap(y, columns[net], columns[net + "/side"])
-
-    # run fourth metal onto the capacitors' top plates
-    sheet.box("m4", columns["ZERO/side"] - 0.2, zero_strap - 0.2, miller[0] + 1, zero_strap + 0.2)
-    sheet.via("via3", columns["ZERO/side"], zero_strap, 0.2)
-    sheet.box("m4", columns["NW"] - 0.2, well_strap - 0.2, well_cap[0] + 1, well_strap + 0.2)
-    sheet.via("via3", columns["NW"], well_strap, 0.2)
-
-    # label the ports; NB reaches no device here, so it is a lone stub
-    sheet.label("VSS", left + 1.0, vss_rail)
-    sheet.label("VDD", left + 1.0, vdd_rail)
-    for net in ["INP", "INM", "PB", "PC", "NC", "NW"]:
-        low, high = extent[net]
-        sheet.label(net, columns[net], (low + high) / 2)
-    sheet.label("OUT", out_column, extent["OUT/side"][0])
-    sheet.box("m3", left, vss_rail + 3.0, left + 0.4, vss_rail + 4.0)
-    sheet.label("NB", left + 0.2, vss_rail + 3.5)
-    return sheet
-
 
 def render(gds, png):
     """A small picture of one cell, 800 pixels wide."""
@@ -614,17 +392,15 @@ def render(gds, png):
     view.save_image(png, 800, min(1200, round(800 * box.height() / box.width())))
 
 
-def main():
-    pictures = sys.argv[sys.argv.index("--png") + 1] if "--png" in sys.argv else None
-    for draw in (draw_bias, draw_buf):
-        sheet = draw()
-        name = sheet.cell.name
-        sheet.save(f"build/gds/{name}.gds")
-        print(f"{name}: written build/gds/{name}.gds")
-        if pictures:
-            render(f"build/gds/{name}.gds", f"{pictures}/layout_{name}.png")
-            print(f"{name}: drawn {pictures}/layout_{name}.png")
 
-
-if __name__ == "__main__":
-    main()
+def build(draw, argv=None):
+    """Draw one cell into build/gds/CELL.gds, and its picture with --png FOLDER."""
+    argv = sys.argv[1:] if argv is None else argv
+    pictures = argv[argv.index("--png") + 1] if "--png" in argv else None
+    sheet = draw()
+    name = sheet.cell.name
+    sheet.save(f"build/gds/{name}.gds")
+    print(f"{name}: written build/gds/{name}.gds")
+    if pictures:
+        render(f"build/gds/{name}.gds", f"{pictures}/layout_{name}.png")
+        print(f"{name}: drawn {pictures}/layout_{name}.png")
