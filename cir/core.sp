@@ -40,4 +40,70 @@ CWOUTP OUTP VSS 50f
 CWOUTN OUTN VSS 50f
 CWVP VP VSS 20f
 CWVN VN VSS 20f
+
+* each tap's route from the string to both trees
+CWT0 T0 VSS 6f
+CWT1 T1 VSS 6f
+CWT2 T2 VSS 6f
+CWT3 T3 VSS 6f
+CWT4 T4 VSS 6f
+CWT5 T5 VSS 6f
+CWT6 T6 VSS 6f
+CWT7 T7 VSS 6f
+CWT8 T8 VSS 6f
+CWT9 T9 VSS 6f
+CWT10 T10 VSS 6f
+CWT11 T11 VSS 6f
+CWT12 T12 VSS 6f
+CWT13 T13 VSS 6f
+CWT14 T14 VSS 6f
+CWT15 T15 VSS 6f
+CWT16 T16 VSS 6f
+CWT17 T17 VSS 6f
+CWT18 T18 VSS 6f
+CWT19 T19 VSS 6f
+CWT20 T20 VSS 6f
+CWT21 T21 VSS 6f
+CWT22 T22 VSS 6f
+CWT23 T23 VSS 6f
+CWT24 T24 VSS 6f
+CWT25 T25 VSS 6f
+CWT26 T26 VSS 6f
+CWT27 T27 VSS 6f
+CWT28 T28 VSS 6f
+CWT29 T29 VSS 6f
+CWT30 T30 VSS 6f
+CWT31 T31 VSS 6f
+CWT32 T32 VSS 6f
+CWT33 T33 VSS 6f
+CWT34 T34 VSS 6f
+CWT35 T35 VSS 6f
+CWT36 T36 VSS 6f
+CWT37 T37 VSS 6f
+CWT38 T38 VSS 6f
+CWT39 T39 VSS 6f
+CWT40 T40 VSS 6f
+CWT41 T41 VSS 6f
+CWT42 T42 VSS 6f
+CWT43 T43 VSS 6f
+CWT44 T44 VSS 6f
+CWT45 T45 VSS 6f
+CWT46 T46 VSS 6f
+CWT47 T47 VSS 6f
+CWT48 T48 VSS 6f
+CWT49 T49 VSS 6f
+CWT50 T50 VSS 6f
+CWT51 T51 VSS 6f
+CWT52 T52 VSS 6f
+CWT53 T53 VSS 6f
+CWT54 T54 VSS 6f
+CWT55 T55 VSS 6f
+CWT56 T56 VSS 6f
+CWT57 T57 VSS 6f
+CWT58 T58 VSS 6f
+CWT59 T59 VSS 6f
+CWT60 T60 VSS 6f
+CWT61 T61 VSS 6f
+CWT62 T62 VSS 6f
+CWT63 T63 VSS 6f
 .ends core

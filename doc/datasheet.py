@@ -7,6 +7,7 @@ import json
 import os
 import re
 import sys
+import tomllib
 
 import numpy as np
 
@@ -24,7 +25,7 @@ SWEEP_GUARD = 10e-9
 CODE_BITS = ["v(b5)", "v(b4)", "v(b3)", "v(b2)", "v(b1)", "v(b0)"]
 NULL_BITS = ["v(null5)", "v(null4)", "v(null3)", "v(null2)", "v(null1)", "v(null0)"]
 
-# drawn cells' outlines from layout/draw.py, um
+# drawn cells' outlines from layout/CELL.py, um
 DRAWN = {"buf": (115.4, 199.8), "bias": (30.4, 90.7)}
 # schematic cells placed twice in the core
 COPIES = {"tree": 2, "buf": 2}
@@ -52,12 +53,39 @@ CHARACTERISTICS = (
     ("cmp_offset_ff_cold", "Comparator offset at ff_cold", None),
     ("power_up", "Vd settled after the end of a 10 us VDD ramp", None),
     ("atest_disturb", "Vd moved by the test mux at the supported load", None),
-    ("model_match", "Model against the transistors, worst code", "model against schematic"),
+    ("model_match", "Model against the transistors, worst code", "model against {netlist}"),
+    ("model_match_mismatch", "The same for mismatch samples, each fitted in its own run",
+     "model against {netlist}"),
+    ("supply_rejection", "Supply rejection of Vd at full scale, 1 kHz to 10 MHz", None),
 )
 
 
-def characteristics(values_path, run_name, out):
-    """Min, typical and max of each row over the run's corners and samples, as a table to include."""
+def netlist_label(config_path):
+    """What a whole-circuit figure simulated, from the configuration's layout keys: 'extracted'
+    when every cell has a layout, else the drawn and the schematic cells by name."""
+    try:
+        with open(config_path, "rb") as handle:
+            config = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as err:
+        raise measure.MeasureError(f"{config_path}: {err}") from err
+    library = config.get("library", {})
+    cells = library.get("cells")
+    if not cells:
+        raise measure.MeasureError(f"{config_path}: no [library] cells")
+    default = library.get("layout") or config.get("layout") or ""
+    own = {cell["name"]: cell.get("layout", default) for cell in config.get("cell", [])}
+    drawn = [cell for cell in cells if own.get(cell, default)]
+    if len(drawn) == len(cells):
+        return "extracted"
+    schematic = [cell for cell in cells if cell not in drawn]
+    if not drawn:
+        return "schematic"
+    return f"extracted {', '.join(drawn)}; schematic {', '.join(schematic)}"
+
+
+def characteristics(values_path, run_name, out, netlist):
+    """Min, typical and max of each row over the run's corners and samples, as a table to include.
+    netlist labels the figures that the transistors gave (see netlist_label)."""
     try:
         rows = list(csv.DictReader(open(values_path)))
     except OSError as err:
@@ -73,8 +101,7 @@ def characteristics(values_path, run_name, out):
             raise measure.MeasureError(f"{values_path}: no value of row {name}")
         values = [float(r["value"]) for r in found]
         typical = [float(r["value"]) for r in found if r["where"] == "tt"]
-        netlists = sorted({r["netlist"] for r in found})
-        origin = source or ", ".join(netlists)
+        origin = (source or "{netlist}").format(netlist=netlist)
         where = sorted({r["where"].split(" sample")[0] for r in found})
         if any("3sigma" in r["where"] for r in found):
             origin += "; " + found[0]["where"].replace("3sigma of", "mean -/+ 3 sigma of")
@@ -279,11 +306,15 @@ def main():
     parser.add_argument("run", help="folder of a sign-off run of signoff/remnull.toml (holds spec/)")
     parser.add_argument("--name", required=True, help="the run's name in the tables, e.g. its commit")
     parser.add_argument("--out", default=HERE, help="folder for the PNG files and the table")
+    parser.add_argument("--config", default=os.path.join(ROOT, "signoff", "remnull.toml"),
+                        help="the run's configuration, whose layout keys label the figures")
     args = parser.parse_args()
     spec = os.path.join(args.run, "spec")
     if not os.path.isdir(spec):
         raise measure.MeasureError(f"{spec} is missing")
-    characteristics(os.path.join(spec, "values.csv"), args.name, os.path.join(args.out, "characteristics.rst"))
+    netlist = netlist_label(args.config)
+    characteristics(os.path.join(spec, "values.csv"), args.name, os.path.join(args.out, "characteristics.rst"),
+                    netlist)
     plt = pyplot()
     plot_transfer(plt, spec, args.out)
     plot_loop(plt, spec, args.out)

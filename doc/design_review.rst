@@ -220,3 +220,89 @@ are schematic runs of the project's benches through ``signoff sim`` unless a row
        the inputs known, and with TEST, CODE and CMPQ unknown during reset; its file states the
        limit.
      - ``logic`` row logic_reset.
+   * - Q1
+     - The CI budget of 160 CPU-minutes does not hold with the savings first named: from the
+       landed 184 to 190 CPU-minutes, less the dc bench's 20 extra runs, plus the drawn cells'
+       configurations, their faults, the model's mismatch samples and the half-step search,
+       about 200 before the extracted cells make the whole-circuit benches dearer.
+     - high
+     - offset_untrimmed reads its own two-code bench (``offset``, 30 runs of about 13 s in
+       place of 20 dc runs of 1 min). top runs with a 20 ns maximum step and no capacitor on
+       the sine clock's pin, which cut its time points from about 18,800 to 11,000 (cmpcheck
+       gives the same decisions at 20 ns and 5 ns at every corner). The remaining cost and the
+       two-core run stand in the README's ledger.
+     - The README's ledger, from the clean-clone CI run.
+   * - Q2
+     - One tree stepping into one buffer measures the buffer's well, not the tree: the pair
+       pumps NW, whose recovery holds VP off by more than 31 uV for 0.45 to 0.85 us.
+     - medium
+     - ``treesettle`` steps both trees at once in opposite directions into both drawn buffers on
+       one NW, as in the core. The trees then settle in 0.145 to 0.297 us; the tail above
+       0.2 us at tt and the slow corners is the buffer's input pair drawing a few nA through
+       the string's end and the switches while it settles, and stands in signoff/pending.
+     - ``treesettle`` row tree_settle (signoff/tree.toml), every corner; signoff/pending.
+   * - Q4
+     - tmux_off_leakage and dac_dnl pass a dead block: a switch that never turns on leaks pA,
+       and a dead sink leaves T[k] - T[63 - k] linear over half the span, hidden by the scaling
+       to its own span.
+     - medium
+     - ``tmuxleak`` first reads each selection with the four inputs at four levels 2.5 mV
+       apart and fails the run unless the pad reads its own input within 3 uV; ``dacdnl``
+       fails the run unless T63 - VCM and VCM - T0 agree within 10 % and T63 - T0 lies
+       between 15 and 26 mV.
+     - ``tmuxleak`` and ``dacdnl`` at every corner; their post scripts' tests feed a dead
+       switch, a wrong input, a dead source and a dead sink.
+   * - E1
+     - model_match could not see the buffer terms: on the nominal die both buffers' offsets
+       cancel, and a model with offset_n's sign flipped still scored 0.049 LSB.
+     - medium
+     - ``modelmatch`` reads one mismatch sample's taps and each buffer's offset and gain in the
+       same ngspice run as that sample's 64-code sweep (codes 10 and 53 for the buffers), so the
+       model and the sweep describe one die.
+     - Own row model_match_mismatch, 3 samples at tt, at most 0.1 LSB.
+   * - E2
+     - power_up accepted a final Vd anywhere within 30 % of its nominal value, 2.5 LSB either
+       way at code 40.
+     - medium
+     - The same run starts a second transient from an operating point at the corner's supply
+       with code 40, and the powered-up Vd must lie within 0.5 LSB of it.
+     - Own row power_up_level at ss_cold and ff_hot.
+   * - E3
+     - bias_copy_current measured copies that are not the design's: the tail as one finger, the
+       pair in 8 fingers, no string source or sink.
+     - low
+     - ``biascopy`` replicates the tail in four 25 um fingers, the pair in 24 a side, the
+       string's source and sink stacks at the string's ends, and the well-bias sink. The
+       well-bias sinks, drawn 4/2 for half the reference, carried 9 % to 12 % less than half;
+       they are now two 8/2 devices in series (5 % to 8 % low).
+     - ``biascopy`` row bias_copy_current, every corner.
+   * - E4
+     - The datasheet labelled every whole-circuit figure "schematic" although the benches
+       simulated the extracted buffers and bias cell.
+     - low
+     - doc/datasheet.py labels the figures from the configuration's layout keys; with every
+       cell drawn they read "extracted".
+     - tests/test_datasheet.py.
+   * - E5
+     - The extracted buffer counted the pair's TAIL junction twice: a dummy whose drain, gate
+       and source are on TAIL kept the junction of the strip it shares with a real finger.
+     - low
+     - layout/extract.tcl drops every dummy whose drain, gate and source are one net.
+     - tests/test_extraction.py: the pair's TAIL junction within 85 to 100 % of the drawn
+       strips.
+   * - E6
+     - ``make sim`` stopped in a fresh clone: it built the RTL but not the extraction that the
+       configuration names.
+     - high
+     - Every simulating target depends on the layout and extraction files of every cell, each
+       rebuilt when its script, the shared drawing functions, its schematic or extract.tcl
+       changes.
+     - tests/test_extraction.py runs ``make -n sim`` in a fresh clone.
+   * - E7
+     - Vd followed supply ripple at full scale: 40 dB at 10 MHz, ss_cold.
+     - medium
+     - The buffers' well decoupling returned to VDD and carried ripple onto NW and through the
+       pair's well into VP and VN; it returns to VSS now (51 dB). The rest comes through the
+       trees' pfet wells and select drivers on VDD (57.9 dB with both quiet) and through the
+       PMOS reference's current, which follows VDD by 4 % per volt. Open.
+     - Own row supply_rejection (``psrr``), every corner; signoff/pending.

@@ -306,3 +306,77 @@ Ports buffered with delay cells
    The flow's buffer_ports put sky130_fd_sc_hd__clkdlybuf4s15_1 on all 27 ports, CMPCLK
    included, and Magic then found 54 licon.8a errors in the routed block. Fix: flow/config.mk
    names sky130_fd_sc_hd__buf_2 for the ports.
+
+Drawn string, trees, comparator and test mux
+--------------------------------------------
+
+Halves of the drawn string apart at the cold corners
+   4 of 50 dacdnl runs at the cold corners failed the check that T63 - VCM and VCM - T0 agree
+   within 10 %. Cause: from 27 C to -40 C the five-pfet source loses 7 % against the ten-nfet
+   sink, so the halves sat 6.5 % apart before mismatch, on the schematic too. Fix: source W
+   43 to 43.5 um and sink W 9.1 to 9.0 um, which hold the ratio within 0.957 to 1.042 at the
+   same LSB; the worst sample is 8.3 % apart.
+
+Source stack taller than the string
+   Drawn as a row of 43 um fingers the source stood 43 um tall beside a 15 um string. Fix: the
+   row is drawn on its end, its fingers along the string; the cell is 323 x 17 um.
+
+Fault patch broke the string's DRC
+   With the 4.35 um source of the planted fault, the source row shrank and its T63 track landed
+   0.15 um from T63's jog on the string (via2 spacing). Fix: each stack is placed so that its
+   end tap's track runs at the jog's height whatever the width.
+
+Trees' outputs settle in 0.30 us at ss_hot
+   treesettle gave 0.210 us at tt and 0.297 us at ss_hot against 0.2 us. Cause: while the
+   buffer settles, its input pair draws a few nA (7.5 nA at 200 ns, ss_hot) through the
+   string's end and the six switches (about 15 kohm), holding VP 108 uV off. Switches 6 um and
+   12 um wide gave 0.256 and 0.249 us, and the string's end alone settles in 0.236 us. Open, in
+   signoff/pending.
+
+Trapezoidal drift in the tree bench
+   The trees' outputs kept a tail of about 6 uV drifting for microseconds after each step, a
+   fifth of the band. Fix: the deck integrates by Gear; a 5 ns maximum step agrees with 2 ns
+   within 0.5 ns.
+
+Extraction refused the tree's ports
+   extract.tcl read the schematic's ports from the .subckt line alone, without its
+   continuation lines. Fix: it joins them first.
+
+Test mux read its input 3.5 uV low
+   With 2 um switches the enabled mux read its input 3.5 uV low at ss_hot, because the pad's
+   1 Gohm draws 0.6 nA through 5.8 kohm. Fix: switches of 4 um in two fingers (1.76 uV); the
+   off leakage stays at 35 pA.
+
+Overlapping via2 on the comparator's VSS
+   The dummy tracks of the first and second preamplifier stages' resistor arrays landed
+   0.125 um apart, and their vias merged. Cause: resistor_array places its top tracks from each
+   array's tallest strip. Fix: the second stage's dummies reach VSS one track higher.
+
+Segmented comparator loads 2.3 to 2.7 % high
+   Eight strips of 39.375 um gave 52.7 kohm against 51.3 kohm for one 315 um strip, because
+   each strip carries its own contact heads. Fix: shorter strips; the extracted preamplifier's
+   gain equals the schematic's.
+
+cmpnoise stopped on the drawn comparator
+   The bench probed a device by instance name, which the extraction renumbers. Fix: it reads
+   node voltages only, and the layout names the comparator's inner nets with text labels.
+
+resistor_array reported a wrong right edge
+   Its loop over the tracks reused the name of the array's right edge. Fix: the loop has names
+   of its own; the bias cell's layout is unchanged by it.
+
+Bias and buffer, after the review
+---------------------------------
+
+Well-bias sinks 12 % short of half the reference
+   Replicated as drawn in biascopy, the 4/2 well-bias sinks carried 9 % less than half the
+   reference at tt and 12 % less at ss, -40 C. Cause: the narrow finger carries less current
+   per um than the reference's 8 um. Fix: two 8/2 devices in series with a 4/1 cascode, 5 % to
+   8 % low.
+
+Vd followed the supply through the well decoupling
+   At code 63, Vd moved by 8.6 mV per volt of VDD ripple at 10 MHz, ss_cold (40 dB). Cause: the
+   2 pF well capacitor tied NW to VDD, so supply ripple reached the input pairs' wells and,
+   through their gate-to-well capacitance, VP and VN. Fix: the capacitor returns to VSS (51 dB).
+   Moving it, its bottom plate first touched the VDD rail and shorted VDD to VSS, and then sat
+   under 1.34 um from unrelated third metal (capm.11); it sits 1.34 um below the rail now.

@@ -348,8 +348,8 @@ def resistor_array(sheet, x0, y0, width, gap, strips, top, bottom):
     sheet.box("psdm", x0 - 0.11, low - 0.11, right + 0.11, high + 0.11)
     sheet.box("npc", x0 - 0.095, low - 0.095, right + 0.095, high + 0.095)
     sheet.box("rpm", x0 - 0.2, low - 0.2, right + 0.2, high + 0.2)
-    for (net, side), (left, right) in spans.items():
-        sheet.track(net, levels[(net, side)], left - 0.2, right + 0.2)
+    for (net, side), (low, high) in spans.items():
+        sheet.track(net, levels[(net, side)], low - 0.2, high + 0.2)
     return {"x": (x0, right),
             "top": y0 + tallest + HEAD + 1.0 + (len(top) - 1) * TRACK_PITCH + TRACK_WIDTH / 2}
 

@@ -28,14 +28,27 @@ proc spice_value {text} {
     return [expr {$number * [dict get $scale [string tolower $suffix]]}]
 }
 
+# Join continuation lines
+proc spice_lines {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set lines {}
+    foreach line [split $text "\n"] {
+        if {[string index $line 0] eq "+"} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    return $lines
+}
+
 # Read the schematic's port order
 proc schematic_ports {root cell} {
     set path [file join $root cir $cell.sp]
     if {![file readable $path]} {fail "no schematic $path"}
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    foreach line [split $text "\n"] {
+    foreach line [spice_lines $path] {
         set words [regexp -all -inline {\S+} $line]
         if {[string tolower [lindex $words 0]] eq ".subckt" && [lindex $words 1] eq $cell} {
             return [lrange $words 2 end]
@@ -68,22 +81,6 @@ proc extract_cell {root cell work_dir} {
     if {![file exists $cell.flat.spice]} {fail "Magic wrote no $cell.flat.spice"}
     cd $root
     return [file join $work_dir $cell.flat.spice]
-}
-
-# Join continuation lines
-proc spice_lines {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    set lines {}
-    foreach line [split $text "\n"] {
-        if {[string index $line 0] eq "+"} {
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-        } else {
-            lappend lines $line
-        }
-    }
-    return $lines
 }
 
 # Merge identical parallel fingers

@@ -6,7 +6,8 @@
 * 3 GHz, divided by the gain at 1 kHz and by 312.5 uV. The preamplifier's own poles set the
 * bandwidth. The StrongARM's few-nanosecond aperture is left out, so the estimate errs high. The
 * 100 ohm source resistors stand for the buffers' outputs and are noiseless: their noise belongs
-* to the buffers. tail_vsd_mv and pair_ua belong to the first stage, whose pair sits at 0.6 V.
+* to the buffers. tail_vsd_mv and stage1_mv, the first stage's output level, belong to the first
+* stage, whose pair sits at 0.6 V; both are node voltages, so that they read the drawn cell too.
 
 * supply and bias
 VDD VDD 0 {vdd}
@@ -32,7 +33,7 @@ set num_threads=1
 * preamplifier bias
 op
 let tail_vsd_mv = 1000*(v(vdd) - v(xdut.tail1))
-let pair_ua = 1e6*@m.xdut.xpair1a.msky130_fd_pr__pfet_01v8[id]
+let stage1_mv = 1000*v(xdut.stage1a)
 
 * output noise over the gain at 1 kHz
 noise v(xdut.stage5a,xdut.stage5b) vina dec 20 1k 3G
@@ -45,7 +46,7 @@ let gain_db = 20*log10(gain)
 
 echo "noise_lsb = $&noise_lsb"
 echo "tail_vsd_mv = $&op1.tail_vsd_mv"
-echo "pair_ua = $&op1.pair_ua"
+echo "stage1_mv = $&op1.stage1_mv"
 echo "preamplifier gain $&gain_db dB"
 .endc
 .end
