@@ -26,8 +26,9 @@ CODE_BITS = ["v(b5)", "v(b4)", "v(b3)", "v(b2)", "v(b1)", "v(b0)"]
 NULL_BITS = ["v(null5)", "v(null4)", "v(null3)", "v(null2)", "v(null1)", "v(null0)"]
 
 # drawn cells' outlines from layout/CELL.py, um
-DRAWN = {"buf": (115.4, 199.8), "bias": (30.4, 90.7)}
-# schematic cells placed twice in the core
+DRAWN = {"bias": (35.0, 92.3), "dac": (323.1, 16.7), "tree": (234.9, 67.3), "buf": (116.4, 199.8),
+         "cmp": (81.5, 232.2), "tmux": (36.1, 18.4)}
+# cells placed twice in the core
 COPIES = {"tree": 2, "buf": 2}
 
 

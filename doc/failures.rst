@@ -380,3 +380,11 @@ Vd followed the supply through the well decoupling
    through their gate-to-well capacitance, VP and VN. Fix: the capacitor returns to VSS (51 dB).
    Moving it, its bottom plate first touched the VDD rail and shorted VDD to VSS, and then sat
    under 1.34 um from unrelated third metal (capm.11); it sits 1.34 um below the rail now.
+
+Trim bench stalled on the extracted cells
+   With every cell extracted, a trim sample ran for over 12 CPU-minutes instead of 0.8, at about
+   30 Newton iterations a time point from the first nanoseconds on, the upper taps jumping by
+   0.3 mV between points. Cause: the code bits were behavioural sources, each a logic level
+   times VDD; with plain sources in their place the same circuit took two iterations a point.
+   Fix: each bit is a pulse source re-aimed at every step from its old level times the old
+   supply to its new level times the new one (20 s a sample at tt).

@@ -18,20 +18,17 @@
 * stepping, as source stepping fails at -40 C after another analysis.
 .options klu method=gear trtol=30 noopiter gminsteps=0
 
-* code bits: logic levels times the supply, through gate output resistance
-* Each level is a pulse re-aimed at every code step, so that every edge takes tedge.
-VLEVEL0 LEVEL0 0 pulse(0 0 0 1n 1n 1 2)
-VLEVEL1 LEVEL1 0 pulse(0 0 0 1n 1n 1 2)
-VLEVEL2 LEVEL2 0 pulse(0 0 0 1n 1n 1 2)
-VLEVEL3 LEVEL3 0 pulse(0 0 0 1n 1n 1 2)
-VLEVEL4 LEVEL4 0 pulse(0 0 0 1n 1n 1 2)
-VLEVEL5 LEVEL5 0 pulse(0 0 0 1n 1n 1 2)
-BB0 B0SRC 0 V = v(VDDSRC) * v(LEVEL0)
-BB1 B1SRC 0 V = v(VDDSRC) * v(LEVEL1)
-BB2 B2SRC 0 V = v(VDDSRC) * v(LEVEL2)
-BB3 B3SRC 0 V = v(VDDSRC) * v(LEVEL3)
-BB4 B4SRC 0 V = v(VDDSRC) * v(LEVEL4)
-BB5 B5SRC 0 V = v(VDDSRC) * v(LEVEL5)
+* code bits: logic levels at the supply, through gate output resistance
+* Each bit is a pulse re-aimed at every code or supply step, from its old level times the old
+* supply to its new level times the new supply, so that every edge takes tedge. Behavioural
+* sources that multiplied a level by VDD stalled Newton at about 30 iterations a time point on
+* the extracted cells.
+VLEVEL0 B0SRC 0 pulse(0 0 0 1n 1n 1 2)
+VLEVEL1 B1SRC 0 pulse(0 0 0 1n 1n 1 2)
+VLEVEL2 B2SRC 0 pulse(0 0 0 1n 1n 1 2)
+VLEVEL3 B3SRC 0 pulse(0 0 0 1n 1n 1 2)
+VLEVEL4 B4SRC 0 pulse(0 0 0 1n 1n 1 2)
+VLEVEL5 B5SRC 0 pulse(0 0 0 1n 1n 1 2)
 RB0 B0SRC B0 1k
 RB1 B1SRC B1 1k
 RB2 B2SRC B2 1k
@@ -136,18 +133,18 @@ while going
   end
 
   * aim the pulses at the target
-  let o0 = old[0]
-  let o1 = old[1]
-  let o2 = old[2]
-  let o3 = old[3]
-  let o4 = old[4]
-  let o5 = old[5]
-  let l0 = level[0]
-  let l1 = level[1]
-  let l2 = level[2]
-  let l3 = level[3]
-  let l4 = level[4]
-  let l5 = level[5]
+  let o0 = old[0] * was
+  let o1 = old[1] * was
+  let o2 = old[2] * was
+  let o3 = old[3] * was
+  let o4 = old[4] * was
+  let o5 = old[5] * was
+  let l0 = level[0] * supply
+  let l1 = level[1] * supply
+  let l2 = level[2] * supply
+  let l3 = level[3] * supply
+  let l4 = level[4] * supply
+  let l5 = level[5] * supply
   alter @vlevel0[pulse] = [ $&o0 $&l0 $&now $&tedge $&tedge 1 2 ]
   alter @vlevel1[pulse] = [ $&o1 $&l1 $&now $&tedge $&tedge 1 2 ]
   alter @vlevel2[pulse] = [ $&o2 $&l2 $&now $&tedge $&tedge 1 2 ]
