@@ -163,24 +163,33 @@ Electrical characteristics
 The table gives each figure's least, typical (tt, 1.8 V, 27 C, without mismatch) and greatest
 value over the sign-off run's corners and mismatch samples: tt, ss at 1.6 V and -40 C and at
 105 C, ff at 1.95 V and -40 C and at 105 C, with the poly resistors and capacitors at the
-matching corner. The last column says where each figure comes from. "extracted, schematic"
-means the whole circuit with the drawn buffers and bias cell as extracted and the string, the
-trees, the comparator and the test mux as schematics. "model" means the Python model, fitted
-from block runs at the same corner. The untrimmed offset is judged at ss_cold over 30 mismatch
-samples, the trim residual at tt over 30, the DNL at every corner over 10, and the null code and
-headroom at tt over 10.
+matching corner. The last column says where each figure comes from: "extracted" means the whole
+circuit with every cell simulated as its extracted layout, and only the wiring between the cells
+estimated; "model" means the Python model, fitted from block runs at the same corner. The
+untrimmed offset is judged at ss_cold over 30 mismatch samples, the trim residual at tt over 30,
+the DNL at every corner over 10, and the null code and headroom at tt over 10.
 
 .. include:: characteristics.rst
 
-In this run every whole-circuit figure is labelled "schematic", because the string, the trees,
-the comparator and the test mux are still schematics with estimated wire loads; the buffers and
-the bias cell are their extracted netlists in every bench. The drawn cells pass their own
-sign-off with zero DRC errors and an LVS match: one buffer alone into its load keeps at least
-101.1 dB of loop gain and 67.0 degrees of phase margin, and the bias cell's copies lie within
--3.8 % to +1.8 % of the 10 uA reference, over the five corners (extracted). The sequencer's
-self-checking bench reports no failed check and the reset test no unknown output bit. Its
-layout through the kit's OpenROAD flow on sky130hd has no routing or antenna violation, with
-63.6 ns of setup slack and 0.120 ns of hold slack, the worse of the slow (ss, -40 C, 1.6 V)
+Each cell passes its own sign-off with zero DRC errors and an LVS match, and its own row on its
+extracted netlist over the five corners: one buffer alone into its load keeps at least 101.1 dB
+of loop gain and 67.3 degrees of phase margin, the bias cell's copies lie within -7.9 % to
+-4.8 % of their nominal currents, the string's mirror-image tap difference has at most
+0.044 LSB of DNL over 10 mismatch samples, the comparator makes no wrong decision through both
+buffers, and the test mux draws at most 35 pA from any input when off. The trees' outputs settle
+to 0.1 LSB in 0.146 to 0.296 us, over their own 0.2 us at tt and the slow corners, because the
+buffer's input pair draws a few nA through the string and the switches while it settles; the
+whole circuit's full-scale step settles to 0.5 LSB in at most 0.377 us.
+
+Vd at full scale rejects ripple on VDD by 58.1 dB at best and 49.9 dB at ss_cold, from 1 kHz to
+10 MHz (a 50 mV ripple then moves Vd at code 63 by up to 0.16 mV), short of the project's own
+60 dB. Supply ripple reaches the string's taps through the trees' pfet wells and select drivers,
+and the string's current follows VDD by about 4 % per volt. Mid-scale codes reject it by far
+more.
+
+The sequencer's self-checking bench reports no failed check and the reset test no unknown output
+bit. Its layout through the kit's OpenROAD flow on sky130hd has no routing or antenna violation,
+with 63.6 ns of setup slack and 0.120 ns of hold slack, the worse of the slow (ss, -40 C, 1.6 V)
 and fast (ff, -40 C, 1.95 V) libraries with a 5 % derate.
 
 Curves
@@ -250,39 +259,37 @@ Area
      - area
      - from
    * - buf, two copies
-     - 2 x 23 057 um2 (115.4 x 199.8 um)
-     - drawn (layout/draw.py)
+     - 2 x 23 257 um2 (116.4 x 199.8 um)
+     - drawn (layout/buf.py)
    * - bias
-     - 2 757 um2 (30.4 x 90.7 um)
-     - drawn (layout/draw.py)
+     - 3 231 um2 (35.0 x 92.3 um)
+     - drawn (layout/bias.py)
    * - dac
-     - 6 500 um2
-     - estimate
+     - 5 396 um2 (323.1 x 16.7 um)
+     - drawn (layout/dac.py)
    * - tree, two copies
-     - 2 x 1 600 um2
-     - estimate
+     - 2 x 15 809 um2 (234.9 x 67.3 um)
+     - drawn (layout/tree.py)
    * - cmp
-     - 13 100 um2
-     - estimate
+     - 18 924 um2 (81.5 x 232.2 um)
+     - drawn (layout/cmp.py)
    * - tmux
-     - 110 um2
-     - estimate
+     - 664 um2 (36.1 x 18.4 um)
+     - drawn (layout/tmux.py)
    * - seq
      - 6 241 um2 core (2 938 um2 of cells, 377 cells with 77 taps), 8 100 um2 die
      - OpenROAD flow on sky130hd, the sign-off run of commit 47d9f8b
    * - in all
-     - about 0.078 mm2 without the wiring between blocks
+     - about 0.113 mm2 without the wiring between blocks
      -
 
-The estimates scale each schematic's device area (gates with their drain and source areas,
-resistors and capacitors) by 2.63, the ratio of outline to device area of the two drawn cells;
-doc/datasheet.py prints them.
+doc/datasheet.py prints the drawn cells' areas from their outlines.
 
 Power
 -----
 
-The whole circuit draws 0.722 mW from 1.8 V at tt and 27 C with test mode off, averaged over a
-quiet window of the whole-circuit run (extracted buffers and bias cell, other blocks schematic),
+The whole circuit draws 0.725 mW from 1.8 V at tt and 27 C with test mode off, averaged over a
+quiet window of the whole-circuit run (every cell extracted, the sign-off run of commit 146c3bd),
 against the specification's 1.2 mW. The sequencer's own power is not in that figure, since it
 runs as logic in the simulator; the OpenROAD flow's report gives 49 uW for it at 10 MHz with the
 flow's default switching activity.

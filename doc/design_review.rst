@@ -302,7 +302,18 @@ are schematic runs of the project's benches through ``signoff sim`` unless a row
      - Vd followed supply ripple at full scale: 40 dB at 10 MHz, ss_cold.
      - medium
      - The buffers' well decoupling returned to VDD and carried ripple onto NW and through the
-       pair's well into VP and VN; it returns to VSS now (51 dB). The rest comes through the
+       pair's well into VP and VN; it returns to VSS now (51.2 dB, and 49.9 dB once the routes from
+       the string to the trees were estimated in the core). The rest comes through the
        trees' pfet wells and select drivers on VDD (57.9 dB with both quiet) and through the
        PMOS reference's current, which follows VDD by 4 % per volt. Open.
      - Own row supply_rejection (``psrr``), every corner; signoff/pending.
+   * - N1
+     - The locked dac_dnl row holds its 10 mismatch samples at tt alone (it names no corners),
+       while its text says every corner under mismatch; and its "T63 - T0 between 15 and
+       26 mV" is the span of T[k] - T[63 - k], twice T63 - T0.
+     - low
+     - None in the project, which does not edit locked files: dacdnl holds the difference's
+       span to 15 to 26 mV, and the 50 runs at five corners were run outside CI (worst
+       0.0442 LSB). Both stand in signoff/pending for the lock's owner.
+     - ``signoff sim signoff/dac.toml dacdnl --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
+       --samples 10``.

@@ -2,8 +2,9 @@ remnull offset: untrimmed Vd at mid-scale
 * Code 31 is held from the start for tsweep + dwell, then all six bits step to code 32, which is
 * held for dwell; Vd is read at the end of each, as the dc bench reads them. offset_post.py
 * prints offset_mv, the mean of Vd(31) and Vd(32), and step_lsb, the step between them.
-* Operating point as in the dc bench: KLU, source stepping, no gmin stepping.
-.options klu noopiter gminsteps=0
+* The operating point takes gmin stepping: source stepping alone failed on the extracted cells
+* and left ngspice's transient fallback to find it.
+.options klu
 .include $ROOT/tb/fixture.sp
 .include $ROOT/tb/static.sp
 .include $ROOT/cir/core.sp

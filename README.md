@@ -22,14 +22,20 @@ zero reference.
 
 | block | file | what it is |
 |---|---|---|
-| bias | cir/bias.sp | cascoded NMOS and PMOS mirrors from the 10 uA reference, and the two n-well biases NW and NWC; drawn, 30.4 x 90.7 um |
-| dac | cir/dac.sp | 64-segment res_generic_po string of 156 ohm units, 1 uA from a cascoded source to a cascoded sink, centred on VCM |
-| tree | cir/tree.sp | 6-level transmission-gate selector; tree P reads T[code], tree N reads T[63 - code] |
-| buf | cir/buf.sp | unity-gain buffer, PMOS-input folded cascode and class-A second stage, 5 pF MIM Miller capacitor; drawn, 115.4 x 199.8 um |
-| cmp | cir/cmp.sp | swap switch, five-stage static preamplifier, PMOS-input StrongARM, NOR SR latch |
-| tmux | cir/tmux.sp | 4:1 test-pad multiplexer, off unless TEST and DONE |
-| core | cir/core.sp | the analog top that wires the blocks |
+| bias | cir/bias.sp, layout/bias.py | cascoded NMOS and PMOS mirrors from the 10 uA reference, and the two n-well biases NW and NWC; 35.0 x 92.3 um |
+| dac | cir/dac.sp, layout/dac.py | 64-segment res_generic_po string of 156 ohm units, 1 uA from a cascoded source to a cascoded sink, centred on VCM; 323.1 x 16.7 um |
+| tree | cir/tree.sp, layout/tree.py | 6-level transmission-gate selector, placed twice; tree P reads T[code], tree N reads T[63 - code]; 234.9 x 67.3 um |
+| buf | cir/buf.sp, layout/buf.py | unity-gain buffer, PMOS-input folded cascode and class-A second stage, 5 pF MIM Miller capacitor, placed twice; 116.4 x 199.8 um |
+| cmp | cir/cmp.sp, layout/cmp.py | swap switch, five-stage static preamplifier, PMOS-input StrongARM, NOR SR latch; 81.5 x 232.2 um |
+| tmux | cir/tmux.sp, layout/tmux.py | 4:1 test-pad multiplexer, off unless TEST and DONE; 36.1 x 18.4 um |
+| core | cir/core.sp | the analog top that wires the blocks, with the estimated wire loads between them |
 | seq | rtl/seq.sv | the sequencer: code register in normal mode, the two swapped searches in test mode |
+
+Every cell is drawn by its own klayout.db script (layout/CELL.py, sharing the device-drawing
+functions of layout/devices.py), extracted by Magic (layout/extract.tcl, capacitance only,
+identical fingers merged, shorted dummies dropped), and simulated as extracted in every bench.
+Only the wiring between the cells stays an estimate, the capacitors at the end of cir/core.sp.
+The schematics remain the source of the sizes.
 
 ## Pins
 
@@ -49,55 +55,69 @@ zero reference.
 ## Results
 
 Figures from the sign-off run `signoff run signoff/remnull.toml` made by `.ci/run` in a clean
-clone of commit 47d9f8b (spec/table.md of that run). Every bench of the whole circuit simulates
-the drawn buffers and bias cell as extracted (capacitance, identical fingers merged); the
-string, trees, comparator and test mux are schematics with estimated wire loads, so signoff
-prints each such row as met on the schematic. Rows marked model come from model/remnull.py,
-fitted from block runs at the same corner. The run ended SIGNOFF PASS, as did those of
-signoff/buf.toml and signoff/bias.toml, and signoff/pending holds no item.
+clone of commit 146c3bd (spec/table.md of that run). Every bench simulates all six cells as
+extracted; rows marked model come from model/remnull.py, fitted from block runs at the same
+corner. The run ended SIGNOFF OPEN: every row is met except the project's own supply_rejection,
+which stands in signoff/pending with its cause. The cells' own configurations ended SIGNOFF PASS
+for bias, buf, cmp, dac and tmux, and SIGNOFF OPEN for tree, whose tree_settle stands in
+signoff/pending.
 
 | row | limit | worst | where | from |
 |---|---|---|---|---|
-| offset_untrimmed, mean -/+ 3 sigma of Vd at mid-scale | -5 to 5 mV | -1.98 mV | ss_cold, 30 samples | extracted buf and bias |
-| dnl, worst \|DNL\| | 0.5 LSB | 0.062 LSB | ff_cold sample 6 | extracted buf and bias |
-| loop_gain, lower buffer | 66 dB min | 101.1 dB | ff_hot | extracted buf and bias |
-| phase_margin, lower buffer | 55 deg min | 73.5 deg | ff_hot | extracted buf and bias |
-| settling, full-scale code step to 0.5 LSB | 0.8 us | 0.384 us | ss_hot | extracted buf and bias |
-| null_code, N less Vd's zero crossing | +/-1 code | 0.50 code | ff_cold | extracted buf and bias |
-| null_code_mismatch | +/-1 code | 0.77 code | tt sample 6 | extracted buf and bias |
-| search_headroom | 1 code min | 31 codes | tt | extracted buf and bias |
-| search_headroom_mismatch | 1 code min | 27 codes | tt sample 6 | extracted buf and bias |
-| trim_residual, worst \|Vd\| after trim | 1 mV | 0.364 mV | tt sample 20 | extracted buf and bias |
-| power, test mode off | 1.2 mW | 0.722 mW | tt | extracted buf and bias |
-| main_typical, worst \|Vd - ideal\| over 64 codes | 1 LSB | 0.037 LSB | tt | extracted buf and bias |
-| main_monotonic, least step | 0.5 LSB min | 0.996 LSB | tt | extracted buf and bias |
-| model_match, model against the transistor sweep | 0.1 LSB | 0.0017 LSB | tt | model against extracted buf and bias |
+| offset_untrimmed, mean -/+ 3 sigma of Vd at mid-scale | -5 to 5 mV | 2.19 mV | ss_cold, 30 samples | extracted |
+| dnl, worst \|DNL\| | 0.5 LSB | 0.046 LSB | ss_cold sample 5 | extracted |
+| loop_gain, lower buffer | 66 dB min | 101.1 dB | ff_hot | extracted |
+| phase_margin, lower buffer | 55 deg min | 73.4 deg | ff_hot | extracted |
+| settling, full-scale code step to 0.5 LSB | 0.8 us | 0.377 us | ss_hot | extracted |
+| null_code, N less Vd's zero crossing | +/-1 code | 0.50 code | ff_cold | extracted |
+| null_code_mismatch | +/-1 code | 0.69 code | tt sample 6 | extracted |
+| search_headroom | 1 code min | 31 codes | tt | extracted |
+| search_headroom_mismatch | 1 code min | 26 codes | tt sample 9 | extracted |
+| trim_residual, worst \|Vd\| after trim | 1 mV | 0.400 mV | tt sample 23 | extracted |
+| power, test mode off | 1.2 mW | 0.725 mW | tt | extracted |
+| main_typical, worst \|Vd - ideal\| over 64 codes | 1 LSB | 0.031 LSB | tt | extracted |
+| main_monotonic, least step | 0.5 LSB min | 0.996 LSB | ss_hot | extracted |
+| model_match, model against the transistor sweep | 0.1 LSB | 0.0023 LSB | tt | model against extracted |
+| model_match_mismatch, each sample's model against its own sweep | 0.1 LSB | 0.015 LSB | tt sample 1, 3 samples | model against extracted |
 | logic_bench, failed checks of the sequencer's bench | 0 | 0 of 656 | Icarus | RTL |
 | logic_reset, unknown output bits after reset | 0 | 0 | Icarus | RTL |
 | flow_violations, routing DRC and antenna | 0 | 0 | sky130hd | OpenROAD flow |
 | flow_setup, worst setup slack, 5 % derate | 0 ns min | 63.6 ns | slow library | OpenROAD flow |
 | flow_hold, worst hold slack, 5 % derate | 0 ns min | 0.120 ns | fast library | OpenROAD flow |
-| noise at 1 MHz (stretch) | 40 nV/rtHz | 30.1 nV/rtHz | tt | extracted buf and bias |
+| noise at 1 MHz (stretch) | 40 nV/rtHz | 30.1 nV/rtHz | tt | extracted |
 | feedthrough of the trimmed residual (stretch) | -45 dBc | -50.6 dBc | tt | model |
-| comparator noise (stretch, .noise estimate) | none | 0.065 LSB | ss_hot | extracted bias |
+| comparator noise (stretch, .noise estimate) | none | 0.049 LSB | ss_hot | extracted |
 | model_lsb, the model's fitted LSB | 238 to 400 uV | 255.4 to 384.4 uV | ff_cold, ss_hot | model |
-| cmp_decisions, wrong out of 17, through both buffers | 0 | 0 | every corner | extracted buf and bias |
-| cmp_well_current | 100 nA | 24.6 nA | ss_hot | extracted bias |
-| cmp_offset_ff_cold, mean -/+ 3 sigma | -2.5 to 2.5 mV | -1.27 mV | ff_cold, 10 samples | extracted bias |
-| power_up, Vd settled after a 10 us VDD ramp from zero | 0.8 us | 0 us | ss_cold, ff_hot | extracted buf and bias |
-| power_up_decisions, wrong out of 2 | 0 | 0 | ss_cold, ff_hot | extracted buf and bias |
-| atest_disturb, Vd moved by the test mux at the supported load | 0.1 LSB | 0.016 LSB | tt | extracted buf and bias |
+| cmp_decisions, wrong out of 17, through both buffers | 0 | 0 | every corner | extracted |
+| cmp_well_current | 100 nA | 13.8 nA | ss_hot | extracted |
+| cmp_offset_ff_cold, mean -/+ 3 sigma | -2.5 to 2.5 mV | -1.08 mV | ff_cold, 10 samples | extracted |
+| power_up, Vd settled after a 10 us VDD ramp from zero | 0.8 us | 0 us | ss_cold, ff_hot | extracted |
+| power_up_level, Vd after power-up against an operating point | 0.5 LSB | 0.038 LSB | ss_cold | extracted |
+| power_up_decisions, wrong out of 2 | 0 | 0 | ss_cold, ff_hot | extracted |
+| atest_disturb, Vd moved by the test mux at the supported load | 0.1 LSB | 0.016 LSB | tt | extracted |
+| supply_rejection, Vd at code 63 against VDD, 1 kHz to 10 MHz | 60 dB min | 49.9 dB, missed | ss_cold | extracted |
 
-The drawn cells pass their own configurations: zero DRC errors in the kit's KLayout deck and
-Magic's full rules, an LVS match, and their rows on the extracted netlists at all five corners
-(`signoff/buf.toml`: loop gain at least 101.1 dB and phase margin at least 67.0 deg, at ff_hot;
-`signoff/bias.toml`: copies within -3.8 % of the reference, at ss_cold). All four planted
-faults are caught: the comparator's load length (cmp_decisions), the string source's width
-(model_lsb), the sequencer's keep rule (logic_bench), the buffer pair's well on the tail net
-(lvs of buf), each in tests/faults/.
+Each cell passes its own configuration's drc (zero errors in the kit's KLayout deck and in
+Magic's full rules), lvs and pex, with its row on the extracted netlists at all five corners:
+
+| configuration | row | limit | worst | where |
+|---|---|---|---|---|
+| signoff/bias.toml | bias_copy_current, copies as drawn against their nominal | +/-10 % | -7.9 % | ss_hot |
+| signoff/buf.toml | buf_loop_gain, buf_phase_margin | 66 dB, 55 deg min | 101.1 dB, 67.3 deg | ff_hot |
+| signoff/dac.toml | dac_dnl, T[k] - T[63 - k] | 0.5 LSB | 0.044 LSB | tt sample 5 (10 samples) |
+| signoff/tree.toml | tree_settle, both trees into both buffers | 0.2 us | 0.296 us, missed | ss_hot |
+| signoff/cmp.toml | cmp_wrong_decisions, through both drawn buffers | 0 | 0 | every corner |
+| signoff/tmux.toml | tmux_off_leakage, with every selection read within 3 uV | 1 nA | 0.035 nA | ff_hot |
+
+The two rows missed are open in signoff/pending with their cause and what was tried. All five
+planted faults are caught: the string source's width, in the schematic and the layout script
+(model_lsb); the comparator's first-stage load length, in both as well (cmp_wrong_decisions in
+signoff/cmp.toml); the sequencer's keep rule (logic_bench); and the buffer pair's well ring on
+the tail net (lvs of buf), each in tests/faults/.
 
 The crossed corners (process against the resistor corner, sf and fs, fast transistors at 105 C
-and 1.6 V) are run outside CI by `make crossed`; doc/crossed.rst has the table, on schematics.
+and 1.6 V) are run outside CI by `make crossed`; doc/crossed.rst has the table, on schematics
+of an earlier commit.
 
 ## Model, studies and datasheet
 
@@ -109,7 +129,10 @@ tb/model_buffer.sp, tb/model_cmp.sp: the string with its source and sink, both b
 their load, the comparator's trip points and its noise from .noise), prints the model's LSB at
 every corner (row model_lsb), and at tt runs the transistor sweep of all 64 codes (tb/dc.sp)
 and prints the model's worst error against it (model_match) and the feedthrough of the trimmed
-residual. The model never takes a parameter from the sweep.
+residual. The model never takes a parameter from the sweep. The modelmatch bench holds the model
+to three mismatch samples at tt: ngspice draws each device's mismatch in netlist order, so one
+run reads a sample's string taps and each buffer's offset and gain (at codes 10 and 53) and then
+sweeps the same die's 64 codes (row model_match_mismatch).
 
 `make studies` runs the model bench over 30 mismatch samples at tt, ss_cold and ff_cold
 (outside CI, about 25 CPU-minutes) and writes doc/yield.rst and doc/feedthrough.rst with
@@ -130,41 +153,64 @@ flow/constraint.sdc) and times the routed block with each library alone (flow/st
 
 doc/datasheet.rst is the user guide: pins, operating conditions, the characteristics table
 (doc/characteristics.rst) and the curves (doc/*.png), all made by doc/datasheet.py from the
-sign-off run of commit 47d9f8b (`make datasheet RUN=... RUN_NAME=...`, which needs matplotlib).
+sign-off run of commit 146c3bd (`make datasheet RUN=... RUN_NAME=...`, which needs matplotlib).
 
 ## Cost of CI
 
-`.ci/run` in the clean clone of commit 47d9f8b took 27 minutes of wall time (1644 s) on 8 cores,
-and `make test` with everything it ran used 184 CPU-minutes (181.5 user, 2.8 system), against a
-budget of 200 CPU-minutes of simulation. The table gives each bench's runs as CI makes them and
-their CPU time, taken as the wall time of each run (its first file written to its last): every
-ngspice run is one thread, and no more runs than cores were in flight. The OpenROAD flow uses
-up to two cores, so its CPU time (about 5 minutes in a run of its own) exceeds its wall time.
-Earlier runs of the same benches differed by up to 25 % on the same machine (138 and 176
-CPU-minutes for the benches before the model, logic and flow were added), so the margin under
-200 is thin; dc, 68 CPU-minutes, is the largest bench.
+CI runs `make test`: pytest, then `signoff run` on each of the seven configurations in signoff/,
+then the pending list. Machines of this kind have 2 cores and differ by 2x in speed, so
+`make test` must stay under 160 CPU-minutes as .ci/run prints it, and CI on two cores under 100
+minutes of its 120.
 
-| configuration | bench | runs | CPU-min a run | CPU-min |
+| run | commit | cores | wall time | `make test` CPU time | top at tt (machine's speed) |
+|---|---|---|---|---|---|
+| `bash .ci/run`, clean clone, empty HOME | 146c3bd | 8 | 1091 s (18 min) | 109.4 CPU-min (106.8 user, 2.6 system) | 3.5 min |
+| `taskset -c 0,1 bash .ci/run`, clean clone, empty HOME | TWO_COMMIT | 2 | TWO_WALL | TWO_CPU | TWO_TOP |
+
+The ledger gives each bench's runs in the 8-core run and their cost, taken as the wall time of
+each run from its deck to its last file: every ngspice run is one thread, and no more runs than
+cores were in flight, so the sum (118.5 minutes) is a little above the CPU time that .ci/run
+printed. The OpenROAD flow uses two cores, so its CPU time exceeds its wall time.
+
+| configuration | bench | runs | min a run | min |
 |---|---|---|---|---|
-| remnull | dc | 70 (10 samples at 5 corners, 20 more at ss_cold) | 0.97 | 68.2 |
-| remnull | top | 5 corners, whole sweep and search | 7.0 | 35.1 |
-| remnull | top | 10 samples at tt, search only | 2.6 | 25.7 |
-| remnull | trim | 30 samples at tt | 0.82 | 24.5 |
-| remnull | cmpoffset | 10 samples at ff_cold | 0.92 | 9.2 |
-| remnull | loop | 5 | 1.36 | 6.8 |
-| remnull | model | 5 corners, block runs; the transistor sweep at tt | 0.49 | 2.4 |
-| remnull | powerup | 2 | 1.0 | 2.0 |
-| remnull | settle | 5 | 0.30 | 1.5 |
-| remnull | cmpcheck | 5 | 0.25 | 1.2 |
-| remnull | atest | 1 | 0.49 | 0.5 |
-| remnull | noise, cmpnoise | 1 and 5 | 0.46, 0.03 | 0.6 |
-| remnull | logic (Icarus) | 1 | 0.02 | 0.02 |
-| remnull | fault cmp_load_length (cmpcheck again) | 5 | 0.16 | 0.8 |
-| remnull | fault dac_source_width (model again) | 5 | 0.37 | 1.8 |
-| remnull | fault seq_keep_rule (logic again) | 1 | 0.01 | 0.01 |
-| buf, bias | bufloop, biascopy, drc, lvs, pex, layout fault | | | about 1 |
-| | simulation in all | | | 181 |
-| remnull | flow (OpenROAD, not simulation) | 1 | 4.5 wall | 4.5 |
+| remnull | dc | 50 (10 samples at 5 corners) | 0.67 | 33.6 |
+| remnull | top | 5 corners, whole sweep and search | 3.6 | 17.9 |
+| remnull | top | 10 samples at tt, search only | 1.4 | 13.6 |
+| remnull | trim | 30 samples at tt | 0.62 | 18.6 |
+| remnull | cmpoffset | 10 samples at ff_cold | 0.88 | 8.8 |
+| remnull | loop | 5 | 1.24 | 6.2 |
+| remnull | offset | 30 samples at ss_cold | 0.13 | 3.8 |
+| remnull | modelmatch | 3 samples at tt | 0.72 | 2.2 |
+| remnull | flow (OpenROAD, wall) | 1 | 2.1 | 2.1 |
+| remnull | model | 5 corners; the transistor sweep at tt | 0.32 | 1.6 |
+| remnull | powerup | 2 | 0.78 | 1.6 |
+| remnull | settle | 5 | 0.28 | 1.4 |
+| remnull | psrr | 5 | 0.19 | 1.0 |
+| remnull | cmpcheck, atest, noise, cmpnoise, logic | 5, 1, 1, 5, 1 | | 1.1 |
+| remnull | fault dac_source_width (rebuild, model again) | 5 | | 2.3 |
+| remnull | fault seq_keep_rule (logic again) | 1 | | 0.03 |
+| tree | treesettle | 5 | 0.24 | 1.2 |
+| cmp | cmpcheck, cmpnoise; fault cmp_load_length (rebuild, cmpcheck again) | 5, 5, 5 | | 1.0 |
+| dac, tmux, bias, buf | dacdnl (10 samples), tmuxleak, biascopy, bufloop; layout fault | | | 0.6 |
+| | runs in all | | | 118.5 |
+
+pytest (264 tests, 36 s), the layout scripts, the extractions, and each configuration's drc,
+lvs and pex (13 cells across the analog configurations, KLayout's deck on one thread) take the
+rest; drc is the largest, 5 to 13 s a configuration.
+
+The cuts against the landed 189.5 CPU-minutes, each measured in this run against the landed
+ledger:
+
+| cut | before | after |
+|---|---|---|
+| offset_untrimmed reads its own two-code bench: dc's 20 extra runs at ss_cold gone, offset's 30 runs of 8 s added | dc 70 runs, 68.2 min | dc 50 runs, 33.6 min; offset 3.8 min |
+| top: 20 ns maximum step (cmpcheck decides alike at 20 ns and 5 ns at every corner) and no capacitor on the sine clock's pin, about 11,000 time points a run instead of 17,000 to 18,800 | 60.8 min | 31.4 min |
+| trim: the code bits as pulse sources, not behavioural ones | 24.5 min | 18.6 min |
+
+The next piece of work, the half-step search and fine mode, lengthens top's test window by
+about 2 us of its 47.8 us and adds a fine-mode sweep of 127 settings at tt (about 57 us in one
+run): about 8 CPU-minutes by the figures above, which keeps `make test` near 120.
 
 ## Set-up
 
@@ -172,13 +218,13 @@ The project needs ngspice 45 with d_cosim and Icarus Verilog 13 (both built with
 libraries that d_cosim loads), the sky130A kit under `$PDK_ROOT`, Magic and KLayout, Yosys and
 OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with NumPy, pytest and the
 klayout module (matplotlib too for `make datasheet`), and `signoff`, the project's sign-off
-command. The specification names SciPy for the model; the model and its studies need only NumPy
+command, which judges every configuration. The specification names SciPy for the model; the model and its studies need only NumPy
 and the standard library, so SciPy is not installed. Only a
 run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that
 failed stands in signoff/pending.
 
     make sim      # the whole circuit at typical: Vd at every code and the null code
-    make layout   # buf and bias drawn by layout/draw.py into build/gds/
+    make layout   # every cell drawn by layout/CELL.py into build/gds/
     make extract  # their extraction, fingers merged, into build/extracted_merged/
     make test     # what CI runs: pytest, then signoff run on each configuration in signoff/
     make crossed  # each block's shortest bench at the crossed corners (doc/crossed.rst)
@@ -186,8 +232,9 @@ failed stands in signoff/pending.
     make datasheet RUN=build/signoff/remnull  # the datasheet's curves and table from a sign-off run
 
 `make bench B=dc C=ss_cold` runs one bench at one corner (`S=10` adds mismatch samples).
-`python3 layout/draw.py --png doc` redraws the layout pictures doc/layout_buf.png and
-doc/layout_bias.png, which that script made. `bash .ci/run` installs what CI uses and runs
+`python3 layout/CELL.py --png doc` redraws a cell's layout picture doc/layout_CELL.png, which
+that script made. `make sim` and `make bench` build the RTL, the layouts and the extractions
+first, so they run in a fresh clone. `bash .ci/run` installs what CI uses and runs
 `make test`.
 
 The test pad ATEST reads the string and the buffer inputs through the mux alone. Its load must
