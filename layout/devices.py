@@ -157,6 +157,88 @@ def row_origin(bottom, tracks):
     return bottom + TRACK_OFFSET + (len(tracks) - 1) * TRACK_PITCH + TRACK_WIDTH / 2
 
 
+class RowTracks:
+    """The second-metal tracks above and below a row of diffusion, nearest the row first."""
+
+    def __init__(self, sheet, y0, width, top, bottom):
+        self.sheet = sheet
+        self.levels = {}
+        for k, net in enumerate(top):
+            self.levels[(net, "top")] = y0 + width + TRACK_OFFSET + k * TRACK_PITCH
+        for k, net in enumerate(bottom):
+            self.levels[(net, "bot")] = y0 - TRACK_OFFSET - k * TRACK_PITCH
+        self.spans = {}
+
+    def has(self, net, side):
+        return (net, side) in self.levels
+
+    def riser(self, net, side, x, half, start):
+        """Run first metal from start to the net's track, with a via onto it."""
+        if (net, side) not in self.levels:
+            raise ValueError(f"{net} has no {side} track")
+        low, high = self.spans.get((net, side), (x, x))
+        self.spans[(net, side)] = (min(low, x), max(high, x))
+        level = self.levels[(net, side)]
+        end = level + 0.16 if side == "top" else level - 0.16
+        self.sheet.box("m1", x - half, start, x + half, end)
+        self.sheet.via("via1", x, level, 0.15)
+
+    def strip(self, net, x, y0, height):
+        """Contact a diffusion strip over its length and rise to its net's track."""
+        sheet = self.sheet
+        sheet.box("li", x - 0.085, y0 - 0.02, x + 0.085, y0 + height + 0.02)
+        sheet.cuts("licon", x - 0.085, y0 + 0.06, x + 0.085, y0 + height - 0.06, 0.17, 0.17)
+        sheet.cuts("mcon", x - 0.085, y0 + 0.06, x + 0.085, y0 + height - 0.06, 0.17, 0.19)
+        if self.has(net, "top"):
+            self.riser(net, "top", x, STRIP_METAL / 2, y0 - 0.02)
+        else:
+            self.riser(net, "bot", x, STRIP_METAL / 2, y0 + height + 0.02)
+
+    def hand_over(self):
+        """Give the sheet each track over the span that its risers reach."""
+        for (net, side), (low, high) in self.spans.items():
+            self.sheet.track(net, self.levels[(net, side)], low - 0.2, high + 0.2)
+
+
+def tap_ring(sheet, kind, x0, y0, right, width, ring, tracks):
+    """Ring a row's diffusion with contacted taps, implant both, and draw a p row's n-well.
+
+    The ring's two upright sides rise to the ring net's track among the row's tracks.
+    Returns the row's outline and the x of the two risers.
+    """
+    # ring the row with taps, contacted all round, first metal on its sides only
+    inner = (x0 - 0.5, y0 - RING[0], right + 0.5, y0 + width + RING[0])
+    band = RING[1] - RING[0]
+    taps = [(inner[0] - band, inner[1] - band, inner[2] + band, inner[1]),
+            (inner[0] - band, inner[3], inner[2] + band, inner[3] + band),
+            (inner[0] - band, inner[1], inner[0], inner[3]),
+            (inner[2], inner[1], inner[2] + band, inner[3])]
+    for k, (x1, y1, x2, y2) in enumerate(taps):
+        corner = band if k > 1 else 0
+        sheet.box("tap", x1, y1, x2, y2)
+        sheet.box("li", x1 + 0.04, y1 - corner + 0.04, x2 - 0.04, y2 + corner - 0.04)
+        sheet.cuts("licon", x1 + 0.12, y1 + 0.12, x2 - 0.12, y2 - 0.12, 0.17, 0.17)
+    for x in (inner[0] - band / 2, inner[2] + band / 2):
+        sheet.cuts("mcon", x - 0.085, inner[1] - band + 0.1, x + 0.085, inner[3] + band - 0.1,
+                   0.17, 0.19)
+        if tracks.has(ring, "top"):
+            tracks.riser(ring, "top", x, 0.185, inner[1] - band + 0.05)
+        else:
+            tracks.riser(ring, "bot", x, 0.185, inner[3] + band - 0.05)
+
+    # implant the devices and the ring, and draw the well
+    device_implant, ring_implant = ("psdm", "nsdm") if kind == "p" else ("nsdm", "psdm")
+    sheet.box(device_implant, x0 - 0.125, y0 - 0.125, right + 0.125, y0 + width + 0.125)
+    for x1, y1, x2, y2 in taps:
+        sheet.box(ring_implant, x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
+    outline = (inner[0] - band - 0.18, inner[1] - band - 0.18,
+               inner[2] + band + 0.18, inner[3] + band + 0.18)
+    if kind == "p":
+        sheet.box("nwell", *outline)
+
+    return outline, (inner[0] - band / 2, inner[2] + band / 2)
+
+
 def mos_row(sheet, kind, x0, y0, width, length, islands, top, bottom, ring):
     """Draw a row of gate fingers in its tap ring, with its second-metal tracks.
 
@@ -182,37 +264,10 @@ def mos_row(sheet, kind, x0, y0, width, length, islands, top, bottom, ring):
     right = x - ISLAND_GAP
     width = max([width] + [height for _, _, height in strips])
 
-    # place the tracks
-    levels = {}
-    for k, net in enumerate(top):
-        levels[(net, "top")] = y0 + width + TRACK_OFFSET + k * TRACK_PITCH
-    for k, net in enumerate(bottom):
-        levels[(net, "bot")] = y0 - TRACK_OFFSET - k * TRACK_PITCH
-    spans = {}
-
-    def reach(net, side, x):
-        if (net, side) not in levels:
-            raise ValueError(f"{net} has no {side} track")
-        low, high = spans.get((net, side), (x, x))
-        spans[(net, side)] = (min(low, x), max(high, x))
-        return levels[(net, side)]
-
-    def riser(net, side, x, half, start):
-        """Run first metal from start to the net's track, with a via onto it."""
-        level = reach(net, side, x)
-        end = level + 0.16 if side == "top" else level - 0.16
-        sheet.box("m1", x - half, start, x + half, end)
-        sheet.via("via1", x, level, 0.15)
-
-    # contact each strip over its length
+    # place the tracks and contact each strip over its length
+    tracks = RowTracks(sheet, y0, width, top, bottom)
     for net, x, height in strips:
-        sheet.box("li", x - 0.085, y0 - 0.02, x + 0.085, y0 + height + 0.02)
-        sheet.cuts("licon", x - 0.085, y0 + 0.06, x + 0.085, y0 + height - 0.06, 0.17, 0.17)
-        sheet.cuts("mcon", x - 0.085, y0 + 0.06, x + 0.085, y0 + height - 0.06, 0.17, 0.19)
-        if (net, "top") in levels:
-            riser(net, "top", x, STRIP_METAL / 2, y0 - 0.02)
-        else:
-            riser(net, "bot", x, STRIP_METAL / 2, y0 + height + 0.02)
+        tracks.strip(net, x, y0, height)
 
     # group the gates into runs of one net on one side
     runs = []
@@ -253,41 +308,10 @@ def mos_row(sheet, kind, x0, y0, width, length, islands, top, bottom, ring):
             sheet.via("licon", x, middle, 0.17)
             sheet.via("mcon", x, middle, 0.17)
             start = middle - 0.145 if run["side"] == "top" else middle + 0.145
-            riser(run["net"], run["side"], x, STRIP_METAL / 2, start)
+            tracks.riser(run["net"], run["side"], x, STRIP_METAL / 2, start)
 
-    # ring the row with taps, contacted all round, first metal on its sides only
-    inner = (x0 - 0.5, y0 - RING[0], right + 0.5, y0 + width + RING[0])
-    band = RING[1] - RING[0]
-    taps = [(inner[0] - band, inner[1] - band, inner[2] + band, inner[1]),
-            (inner[0] - band, inner[3], inner[2] + band, inner[3] + band),
-            (inner[0] - band, inner[1], inner[0], inner[3]),
-            (inner[2], inner[1], inner[2] + band, inner[3])]
-    for k, (x1, y1, x2, y2) in enumerate(taps):
-        corner = band if k > 1 else 0
-        sheet.box("tap", x1, y1, x2, y2)
-        sheet.box("li", x1 + 0.04, y1 - corner + 0.04, x2 - 0.04, y2 + corner - 0.04)
-        sheet.cuts("licon", x1 + 0.12, y1 + 0.12, x2 - 0.12, y2 - 0.12, 0.17, 0.17)
-    for x in (inner[0] - band / 2, inner[2] + band / 2):
-        sheet.cuts("mcon", x - 0.085, inner[1] - band + 0.1, x + 0.085, inner[3] + band - 0.1,
-                   0.17, 0.19)
-        if (ring, "top") in levels:
-            riser(ring, "top", x, 0.185, inner[1] - band + 0.05)
-        else:
-            riser(ring, "bot", x, 0.185, inner[3] + band - 0.05)
-
-    # implant the devices and the ring, and draw the well
-    device_implant, ring_implant = ("psdm", "nsdm") if kind == "p" else ("nsdm", "psdm")
-    sheet.box(device_implant, x0 - 0.125, y0 - 0.125, right + 0.125, y0 + width + 0.125)
-    for x1, y1, x2, y2 in taps:
-        sheet.box(ring_implant, x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
-    outline = (inner[0] - band - 0.18, inner[1] - band - 0.18,
-               inner[2] + band + 0.18, inner[3] + band + 0.18)
-    if kind == "p":
-        sheet.box("nwell", *outline)
-
-    # hand the tracks to the sheet
-    for (net, side), (low, high) in spans.items():
-        sheet.track(net, levels[(net, side)], low - 0.2, high + 0.2)
+    outline, _ = tap_ring(sheet, kind, x0, y0, right, width, ring, tracks)
+    tracks.hand_over()
     return {"box": outline, "x": (x0, right),
             "top": y0 + width + TRACK_OFFSET + (len(top) - 1) * TRACK_PITCH + TRACK_WIDTH / 2}
 
