@@ -229,9 +229,11 @@ are schematic runs of the project's benches through ``signoff sim`` unless a row
      - offset_untrimmed reads its own two-code bench (``offset``, 30 runs of about 13 s in
        place of 20 dc runs of 1 min). top runs with a 20 ns maximum step and no capacitor on
        the sine clock's pin, which cut its time points from about 18,800 to 11,000 (cmpcheck
-       gives the same decisions at 20 ns and 5 ns at every corner). The remaining cost and the
-       two-core run stand in the README's ledger.
-     - The README's ledger, from the clean-clone CI run.
+       gives the same decisions at 20 ns and 5 ns at every corner). trim's code bits are pulse
+       sources (behavioural ones stalled Newton on the extracted cells). ``make test`` took
+       109.4 CPU-minutes on 8 cores and 104.4 on 2 (54 minutes of wall time).
+     - The README's ledger, from the clean-clone CI runs of 146c3bd (8 cores) and c8a47ad
+       (2 cores).
    * - Q2
      - One tree stepping into one buffer measures the buffer's well, not the tree: the pair
        pumps NW, whose recovery holds VP off by more than 31 uV for 0.45 to 0.85 us.

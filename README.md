@@ -165,7 +165,14 @@ minutes of its 120.
 | run | commit | cores | wall time | `make test` CPU time | top at tt (machine's speed) |
 |---|---|---|---|---|---|
 | `bash .ci/run`, clean clone, empty HOME | 146c3bd | 8 | 1091 s (18 min) | 109.4 CPU-min (106.8 user, 2.6 system) | 3.5 min |
-| `taskset -c 0,1 bash .ci/run`, clean clone, empty HOME | TWO_COMMIT | 2 | TWO_WALL | TWO_CPU | TWO_TOP |
+| `taskset -c 0,1 bash .ci/run`, clean clone, empty HOME | c8a47ad | 2 | 3249 s (54 min) | 104.4 CPU-min (102.1 user, 2.3 system) | 2.6 min |
+
+Both runs were made on the same machine, whose top run at tt took 2.6 to 3.5 CPU-minutes
+against 4.5 and 12 on two earlier machines of this kind. On two cores of a machine half as fast,
+the same CI would take about 108 minutes: inside CI's 120, over the 100 that the project aims
+at. Between the two runs the offset bench took gmin stepping for its operating point, which
+moved offset_untrimmed by 0.02 uV, and two layout scripts came to share their tap ring's code,
+which moved no shape; every other figure of the two runs is the same.
 
 The ledger gives each bench's runs in the 8-core run and their cost, taken as the wall time of
 each run from its deck to its last file: every ngspice run is one thread, and no more runs than
