@@ -233,7 +233,9 @@ codes, and the model matches it within the figure given above.
 
 Over mismatch, ``make studies`` fits the model to 30 samples at each of tt, ss_cold and
 ff_cold and records the results in doc/yield.rst and doc/feedthrough.rst. All figures there
-come from the model.
+come from the model. The studies' searches draw the comparator's own noise alone, not the
+buffers' output noise that also reaches it, so a part's share of searches beyond one code can be
+larger.
 
 The yield study (doc/yield.rst) over 30 mismatch samples a corner gives an untrimmed Vd at
 ss_cold of mean -0.006 mV and sigma 0.73 mV, so mean -/+ 3 sigma spans -2.21 to +2.19 mV

@@ -220,6 +220,12 @@ are schematic runs of the project's benches through ``signoff sim`` unless a row
        the inputs known, and with TEST, CODE and CMPQ unknown during reset; its file states the
        limit.
      - ``logic`` row logic_reset.
+   * - M4
+     - The yield study's noisy searches draw the comparator's own noise alone, not the
+       buffers' output noise that also reaches it.
+     - low
+     - None in the circuit; the datasheet, README and doc/yield.rst say so.
+     - No run draws it; ``make yield`` writes the statement into doc/yield.rst.
    * - Q1
      - The CI budget of 160 CPU-minutes does not hold with the savings first named: from the
        landed 184 to 190 CPU-minutes, less the dc bench's 20 extra runs, plus the drawn cells'

@@ -189,7 +189,8 @@ YIELD_INTRO = (
     "Each die is one mismatch sample of the model bench (tb/model_fit.py), whose parameters come "
     "from that sample's block runs: the string with its source and sink over the trim grid, both "
     "buffers' offset and gain over the same grid, and the comparator's trip points and its noise, "
-    "an estimate from .noise. The untrimmed offset is judged at ss_cold, N - c0 and the search "
+    "an estimate from .noise (the buffers' output noise, which the comparator also sees, is not "
+    "drawn). The untrimmed offset is judged at ss_cold, N - c0 and the search "
     "headroom at tt, ss_cold and ff_cold (where the LSB is smallest), and the trimmed residual at "
     "tt, with the die trimmed at 27 C and 1.8 V to the null code of each of its noisy searches.")
 

@@ -138,9 +138,10 @@ sweeps the same die's 64 codes (row model_match_mismatch).
 (outside CI, about 25 CPU-minutes) and writes doc/yield.rst and doc/feedthrough.rst with
 model/study.py. The last results, from the samples of commit 21bfd49: untrimmed Vd at ss_cold
 with sigma 0.73 mV (mean -/+ 3 sigma -2.21 to +2.19 mV); N within one code of the zero crossing
-in 99.76 % of 60 000 noisy searches at tt and in all at ss_cold and ff_cold; trimmed |Vd| at
-most 0.38 mV; carrier feedthrough at or below -45 dBc for 97.8 % of trims over supply and
-temperature, -43.4 dBc at worst.
+in 99.76 % of 60 000 searches at tt with the comparator's own noise (the buffers' output noise is
+not drawn) and in all at ss_cold and ff_cold; trimmed |Vd| at most 0.38 mV; carrier
+feedthrough at or below -45 dBc for 97.8 % of trims over supply and temperature, -43.4 dBc at
+worst.
 
 The sequencer's bench (tb/logic.py with tb/logic/*.sv, Icarus) runs 46 cases around a
 behavioural analog part whose Vd table, comparator offset and noise are the model's typical
