@@ -329,9 +329,10 @@ Fault patch broke the string's DRC
 Trees' outputs settle in 0.30 us at ss_hot
    treesettle gave 0.210 us at tt and 0.297 us at ss_hot against 0.2 us. Cause: while the
    buffer settles, its input pair draws a few nA (7.5 nA at 200 ns, ss_hot) through the
-   string's end and the six switches (about 15 kohm), holding VP 108 uV off. Switches 6 um and
-   12 um wide gave 0.256 and 0.249 us, and the string's end alone settles in 0.236 us. Open, in
-   signoff/pending.
+   string's end and the six switches (about 15 kohm), holding VP 108 uV off. With the tree as a
+   schematic among the extracted cells, switches 6 um and 12 um wide gave 0.262 and 0.268 us,
+   and ideal switches, the string's end alone, 0.203 us. Out of reach; the three attempts are
+   recorded in doc/attempts/ and the row stays in signoff/pending.
 
 Trapezoidal drift in the tree bench
    The trees' outputs kept a tail of about 6 uV drifting for microseconds after each step, a
