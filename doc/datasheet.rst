@@ -175,11 +175,11 @@ Each cell passes its own sign-off with zero DRC errors and an LVS match, and its
 extracted netlist over the five corners: one buffer alone into its load keeps at least 101.1 dB
 of loop gain and 67.3 degrees of phase margin, the bias cell's copies lie within -7.9 % to
 -4.8 % of their nominal currents, the string's mirror-image tap difference has at most
-0.044 LSB of DNL over 10 mismatch samples, the comparator makes no wrong decision through both
-buffers, and the test mux draws at most 35 pA from any input when off. The trees' outputs settle
-to 0.1 LSB in 0.146 to 0.296 us, over their own 0.2 us at tt and the slow corners, because the
-buffer's input pair draws a few nA through the string and the switches while it settles; the
-whole circuit's full-scale step settles to 0.5 LSB in at most 0.377 us.
+0.044 LSB of DNL over 10 mismatch samples at each corner, the comparator makes no wrong
+decision through both buffers, and the test mux draws at most 35 pA from any input when off.
+The trees' outputs settle to 0.1 LSB in 0.146 to 0.296 us, over their own 0.2 us at tt and the
+slow corners, because the buffer's input pair draws a few nA through the string and the switches
+while it settles; the whole circuit's full-scale step settles to 0.5 LSB in at most 0.377 us.
 
 Vd at full scale rejects ripple on VDD by 58.1 dB at best and 49.9 dB at ss_cold, from 1 kHz to
 10 MHz (a 50 mV ripple then moves Vd at code 63 by up to 0.16 mV), short of the project's own

@@ -316,12 +316,12 @@ are schematic runs of the project's benches through ``signoff sim`` unless a row
        PMOS reference's current, which follows VDD by 4 % per volt. Open.
      - Own row supply_rejection (``psrr``), every corner; signoff/pending.
    * - N1
-     - The locked dac_dnl row holds its 10 mismatch samples at tt alone (it names no corners),
+     - The locked dac_dnl row held its 10 mismatch samples at tt alone (it named no corners),
        while its text says every corner under mismatch; and its "T63 - T0 between 15 and
-       26 mV" is the span of T[k] - T[63 - k], twice T63 - T0.
+       26 mV" was the span of T[k] - T[63 - k], twice T63 - T0.
      - low
-     - None in the project, which does not edit locked files: dacdnl holds the difference's
-       span to 15 to 26 mV, and the 50 runs at five corners were run outside CI (worst
-       0.0442 LSB). Both stand in signoff/pending for the lock's owner.
-     - ``signoff sim signoff/dac.toml dacdnl --corner tt,ss_cold,ss_hot,ff_cold,ff_hot
-       --samples 10``.
+     - The lock's owner changed the row: it runs at all five corners and names the span of
+       D[k]. Its 40 extra runs cost 1.9 CPU-minutes; the cmpoffset bisection's 12 trials in
+       place of 16 (a 4.9 uV window) save 4.4.
+     - ``dacdnl`` row dac_dnl, 10 samples at each of five corners: 0.0442 LSB at ss_hot
+       sample 5.

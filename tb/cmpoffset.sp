@@ -24,11 +24,12 @@ CQ Q 0 5f
 
 .control
 set num_threads=1
+* 12 trials from +/-10 mV leave a window of 4.9 uV, a five-hundredth of the row's 2.5 mV
 let low = -10e-3
 let high = 10e-3
 let trial = 0
 let decided = 0
-while trial < 16
+while trial < 12
   let middle = (low + high) / 2
   alterparam vin = $&middle
   reset

@@ -47,8 +47,8 @@ def test_cmpcheck_counts_wrong_decisions(tmp_path, params, wrong, well):
 @pytest.mark.parametrize("offset_mv", [0.3, -1.2, 2.6])
 def test_cmpoffset_finds_known_offset(tmp_path, offset_mv):
     figures = run_deck(tmp_path, "cmpoffset.sp", f"offset={offset_mv}m")
-    assert figures["vos_mv"] == pytest.approx(offset_mv, abs=0.002)
-    assert figures["width_uv"] < 1.0
+    assert figures["vos_mv"] == pytest.approx(offset_mv, abs=0.003)
+    assert figures["width_uv"] == pytest.approx(20e3 / 2 ** 12, rel=1e-6)
 
 
 def test_cmpoffset_inverted_comparator_ends_at_the_range(tmp_path):
