@@ -321,7 +321,7 @@ are schematic runs of the project's benches through ``signoff sim`` unless a row
        26 mV" was the span of T[k] - T[63 - k], twice T63 - T0.
      - low
      - The lock's owner changed the row: it runs at all five corners and names the span of
-       D[k]. Its 40 extra runs cost 1.9 CPU-minutes; the cmpoffset bisection's 12 trials in
-       place of 16 (a 4.9 uV window) save 4.4.
+       D[k]. Its 40 extra runs cost 1.7 CPU-minutes; the cmpoffset bisection's 12 trials in
+       place of 16 (a 4.9 uV window) save 6.1 (CI runs of e25f1ce and 29c997e, one machine).
      - ``dacdnl`` row dac_dnl, 10 samples at each of five corners: 0.0442 LSB at ss_hot
        sample 5.
