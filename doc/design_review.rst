@@ -224,8 +224,8 @@ are schematic runs of the project's benches through ``signoff sim`` unless a row
      - The yield study's noisy searches draw the comparator's own noise alone, not the
        buffers' output noise that also reaches it.
      - low
-     - None in the circuit; the datasheet, README and doc/yield.rst say so.
-     - No run draws it; ``make yield`` writes the statement into doc/yield.rst.
+     - None in the circuit; the datasheet, README and yield study say so.
+     - No run draws it.
    * - Q1
      - The CI budget of 160 CPU-minutes does not hold with the savings first named: from the
        landed 184 to 190 CPU-minutes, less the dc bench's 20 extra runs, plus the drawn cells'
