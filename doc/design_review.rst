@@ -192,6 +192,15 @@ are schematic runs of the project's benches through ``signoff sim`` unless a row
      - low
      - bufloop biases the buffer from the drawn, extracted bias cell.
      - ``bufloop`` rows buf_loop_gain and buf_phase_margin at every corner.
+   * - D3
+     - In the comparator's layout, NPC enclosed the licons of the widened poly bars on its
+       0.15 um gates by 0.07 um at the bars' ends, where licon.15 asks 0.1 um (40 edges). The
+       KLayout deck that signoff's drc runs (sky130A_mr.drc) has no licon.15, so drc passed.
+     - medium
+     - The widened bar's NPC is 0.37 um wide, 0.1 um past its licon each side. The extracted
+       netlist is unchanged.
+     - ``tests/test_cmp_layout.py``: licon.15 on every drawn cell; the kit's sky130A.lydrc
+       with its FEOL rules on, run on cmp.gds: no licon.15.
    * - M1
      - The model's yield study over 30 mismatch samples at tt, 2000 noisy searches each, puts
        N 1.005 to 1.032 codes above Vd's zero crossing in 0.24 % of searches (3 of 30 dies).

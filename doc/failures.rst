@@ -249,6 +249,12 @@ Fingers too tall for the tap rule
    rules). Fix: more, shorter fingers (input pair 24 x 26.25 um, loads 30 x 25 um, folding
    sources 8 x 16.25 um), with the schematics' nf and junction areas changed to match.
 
+NPC short of the comparator's widened poly bars
+   The poly bars of the comparator's 0.15 um gates are widened to 0.27 um to hold their licons,
+   and their NPC was 0.31 um wide: 0.07 um past the licon at each bar's ends, where licon.15
+   asks 0.1 um (40 edges in KLayout's report). Cause: the NPC was sized from the poly bar, not
+   from the licon; the deck that signoff's drc runs has no licon.15. Fix: NPC 0.37 um wide.
+
 Metal rules at the first DRC
    mcon sat 0.01 um from the edge of metal 1 on the 2 um resistor heads (791_m1.4, met1.4),
    and single-track metal-3 columns were under the minimum area (m3.6). Fix: contacts inset to

@@ -6,9 +6,10 @@ from devices import (
     Sheet, gate, pairs, with_dummies, row_width, row_origin, mos_row, resistor_array,
     resistor_origin, series, island_parts, build, BAR, STRIP, ISLAND_GAP)
 
-# Size a contacted poly bar: a licon 0.17 um wide with 0.05 um of poly each side
+# Size a contacted poly bar: a licon 0.17 um wide with 0.05 um of poly each side, and
+# 0.1 um of NPC each side (licon.15)
 BAR_POLY = 0.27
-BAR_NPC = 0.31
+BAR_NPC = 0.37
 
 
 def interleave(pattern, chains, block):

@@ -97,8 +97,9 @@ signoff/pending.
 | atest_disturb, Vd moved by the test mux at the supported load | 0.1 LSB | 0.016 LSB | tt | extracted |
 | supply_rejection, Vd at code 63 against VDD, 1 kHz to 10 MHz | 60 dB min | 49.9 dB, missed | ss_cold | extracted |
 
-Each cell passes its own configuration's drc (zero errors in the kit's KLayout deck and in
-Magic's full rules), lvs and pex, with its row on the extracted netlists at all five corners:
+Each cell passes its own configuration's drc (zero errors in the kit's KLayout deck
+sky130A_mr.drc and in Magic's full rules), lvs and pex, with its row on the extracted netlists at
+all five corners:
 
 | configuration | row | limit | worst | where |
 |---|---|---|---|---|
@@ -108,6 +109,9 @@ Magic's full rules), lvs and pex, with its row on the extracted netlists at all 
 | signoff/tree.toml | tree_settle, both trees into both buffers | 0.2 us | 0.296 us, missed | ss_hot |
 | signoff/cmp.toml | cmp_wrong_decisions, through both drawn buffers | 0 | 0 | every corner |
 | signoff/tmux.toml | tmux_off_leakage, with every selection read within 3 uV | 1 nA | 0.035 nA | ff_hot |
+
+sky130A_mr.drc has no licon.15 (NPC at least 0.1 um round each licon on poly); pytest checks
+that rule on every drawn cell (tests/test_cmp_layout.py).
 
 The two rows missed are open in signoff/pending with their cause and what was tried;
 tree_settle is out of reach, its three attempts recorded in doc/attempts/. All five planted
