@@ -55,7 +55,8 @@ The schematics remain the source of the sizes.
 ## Results
 
 Figures from the sign-off run `signoff run signoff/remnull.toml` made by `.ci/run` in a clean
-clone of commit 29c997e (spec/table.md of that run); each is the same as in the run of 146c3bd.
+clone of commit ae2d112 (spec/table.md of that run); each is the same as in the runs of 29c997e
+and 146c3bd.
 Every bench simulates all six cells as extracted; rows marked model come from model/remnull.py, fitted from block runs at the same
 corner. The run ended SIGNOFF OPEN: every row is met except the project's own supply_rejection,
 which stands in signoff/pending with its cause. The cells' own configurations ended SIGNOFF PASS
@@ -173,45 +174,49 @@ pays for its cost with measured cuts.
 | `bash .ci/run`, clean clone, empty HOME | 146c3bd | 8 | 1091 s (18 min) | 109.4 CPU-min (106.8 user, 2.6 system) | 3.5 min |
 | `taskset -c 0,1 bash .ci/run`, clean clone, empty HOME | c8a47ad | 2 | 3249 s (54 min) | 104.4 CPU-min (102.1 user, 2.3 system) | 2.6 min |
 | `bash .ci/run`, clean clone, empty HOME | 29c997e | 8 | 1824 s (30 min) | 203.5 CPU-min (200.1 user, 3.4 system) | 5.6 min |
+| `bash .ci/run`, clean clone, empty HOME | ae2d112 | 8 | 866 s (14 min) | 93.7 CPU-min (91.1 user, 2.6 system) | 2.2 min |
 
 The first two runs were made on one machine, the third on another whose top run at tt took
-5.6 CPU-minutes against 2.6 to 3.5. On that slower machine `make test` printed 203.5
-CPU-minutes, over the 120 that it must stay under: the whole took 1.86 times its time on the
-first machine (the benches 1.4 to 2.6 times), where the same work comes to about 107 (109.4 less
-about half the net cut of 4.4 minutes measured here, below). The two-core run was not repeated; on two cores of the slower machine CI
-would take about 105 minutes by the ratio of wall time to CPU time of the first machine's
-two-core run.
+5.6 CPU-minutes against 2.6 to 3.5, and the fourth on a third machine, faster than both (top at
+tt 2.2 CPU-minutes), where `make test` printed 93.7 CPU-minutes. On the slow machine of the
+third run `make test` printed 203.5 CPU-minutes, over the 120 that it must stay under: the
+whole took 1.86 times its time on the first machine (the benches 1.4 to 2.6 times), where the
+same work comes to about 107 (109.4 less about half the net cut of 4.4 minutes measured there,
+below). The two-core run was not repeated; on two cores of the slow machine CI would take about
+105 minutes by the ratio of wall time to CPU time of the first machine's two-core run.
 
-The ledger gives each bench's runs in the run of 29c997e and their cost, taken as the wall time
-of each run from its deck to its last file: every ngspice run is one thread, and no more runs
-than cores were in flight, so the sum (197.7 minutes) is close to the CPU time that .ci/run
-printed. The OpenROAD flow uses two cores, so its CPU time exceeds its wall time.
+The ledger gives each bench's runs in the run of ae2d112 (the fastest of the three machines)
+and their cost, taken as the wall time of each run from its deck to its last file: every ngspice
+run is one thread, and no more runs than cores were in flight, so the sum (89.0 minutes) is
+close to the CPU time that .ci/run printed. On the slow machine, in the run of 29c997e, the same
+benches took 197.7 minutes: dc 64.4, top 50.5, trim 25.6. The OpenROAD flow uses two cores, so
+its CPU time exceeds its wall time.
 
 | configuration | bench | runs | min a run | min |
 |---|---|---|---|---|
-| remnull | dc | 50 (10 samples at 5 corners) | 1.29 | 64.4 |
-| remnull | top | 5 corners, whole sweep and search | 5.7 | 28.6 |
-| remnull | top | 10 samples at tt, search only | 2.2 | 21.9 |
-| remnull | trim | 30 samples at tt | 0.85 | 25.6 |
-| remnull | cmpoffset | 10 samples at ff_cold | 1.04 | 10.4 |
-| remnull | offset | 30 samples at ss_cold | 0.33 | 9.8 |
-| remnull | loop | 5 | 1.92 | 9.6 |
-| remnull | flow (OpenROAD, wall) | 1 | 3.9 | 3.9 |
-| remnull | modelmatch | 3 samples at tt | 1.27 | 3.8 |
-| remnull | model | 5 corners; the transistor sweep at tt | 0.53 | 2.7 |
-| remnull | powerup | 2 | 1.29 | 2.6 |
-| remnull | psrr | 5 | 0.39 | 2.0 |
-| remnull | settle | 5 | 0.35 | 1.8 |
-| remnull | cmpcheck, atest, noise, cmpnoise, logic | 5, 1, 1, 5, 1 | | 1.8 |
-| remnull | fault dac_source_width (rebuild, model again) | 5 | | 2.4 |
-| remnull | fault seq_keep_rule (logic again) | 1 | | 0.04 |
-| dac | dacdnl | 50 (10 samples at 5 corners) | 0.04 | 2.2 |
-| tree | treesettle | 5 | 0.44 | 2.2 |
-| cmp | cmpcheck, cmpnoise; fault cmp_load_length (rebuild, cmpcheck again) | 5, 5, 5 | | 1.7 |
-| tmux, bias, buf | tmuxleak, biascopy, bufloop; layout fault | 5, 5, 5; 1 | | 0.5 |
-| | runs in all | | | 197.7 |
+| remnull | dc | 50 (10 samples at 5 corners) | 0.53 | 26.7 |
+| remnull | top | 5 corners, whole sweep and search | 2.47 | 12.4 |
+| remnull | top | 10 samples at tt, search only | 0.97 | 9.7 |
+| remnull | trim | 30 samples at tt | 0.41 | 12.4 |
+| remnull | cmpoffset | 10 samples at ff_cold | 0.60 | 6.0 |
+| remnull | offset | 30 samples at ss_cold | 0.16 | 4.8 |
+| remnull | loop | 5 | 0.67 | 3.4 |
+| remnull | flow (OpenROAD, wall) | 1 | 2.1 | 2.1 |
+| remnull | modelmatch | 3 samples at tt | 0.70 | 2.1 |
+| remnull | model | 5 corners; the transistor sweep at tt | 0.25 | 1.2 |
+| remnull | powerup | 2 | 0.74 | 1.5 |
+| remnull | psrr | 5 | 0.19 | 0.9 |
+| remnull | settle | 5 | 0.12 | 0.6 |
+| remnull | cmpcheck, atest, noise, cmpnoise, logic | 5, 1, 1, 5, 1 | | 0.8 |
+| remnull | fault dac_source_width (rebuild, model again) | 5 | | 1.0 |
+| remnull | fault seq_keep_rule (logic again) | 1 | | 0.02 |
+| dac | dacdnl | 50 (10 samples at 5 corners) | 0.02 | 1.2 |
+| tree | treesettle | 5 | 0.24 | 1.2 |
+| cmp | cmpcheck, cmpnoise; fault cmp_load_length (rebuild, cmpcheck again) | 5, 5, 5 | | 0.7 |
+| tmux, bias, buf | tmuxleak, biascopy, bufloop; layout fault | 5, 5, 5; 1 | | 0.3 |
+| | runs in all | | | 89.0 |
 
-pytest (264 tests, 52 s), the layout scripts, the extractions, and each configuration's drc,
+pytest (273 tests, 30 s), the layout scripts, the extractions, and each configuration's drc,
 lvs and pex (13 cells across the analog configurations, KLayout's deck on one thread) take the
 rest; drc is the largest, 6 to 25 s a configuration.
 
